@@ -1,0 +1,50 @@
+# Calibration logic build and benches
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+NGSPICE ?= ngspice
+
+COSIM_DIR := build/cosim
+COSIM_VVP := $(COSIM_DIR)/segcal_cal_cosim.vvp
+CAL_RTL := rtl/segcal_cal.sv
+CAL_FLAGS := -g2012 -Wall
+
+.PHONY: cosim logic reset-test cosim-smoke icarus-tools
+
+# Stop early when Icarus is missing
+icarus-tools:
+	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "error: $(IVERILOG) not found; Icarus Verilog is needed for the calibration logic" >&2; exit 1; }
+	@command -v $(VVP) >/dev/null 2>&1 || { echo "error: $(VVP) not found; Icarus Verilog is needed for the calibration logic" >&2; exit 1; }
+
+# Compile the wrapper for d_cosim (simulation="ivlng")
+cosim: icarus-tools
+	@mkdir -p $(COSIM_DIR)
+	@echo "compiling $(COSIM_VVP)"
+	$(IVERILOG) $(CAL_FLAGS) -s segcal_cal_cosim -o $(COSIM_VVP) $(CAL_RTL) rtl/segcal_cal_cosim.sv
+
+# Compile and run one Icarus bench
+define run-cal-bench
+	@mkdir -p $(COSIM_DIR)
+	@echo "running tb/$(1).sv"
+	$(IVERILOG) $(CAL_FLAGS) -s $(1) -o $(COSIM_DIR)/$(1).vvp $(CAL_RTL) tb/$(1).sv
+	$(VVP) -n $(COSIM_DIR)/$(1).vvp
+endef
+
+# Run the self-checking bench, then the reset test
+logic: icarus-tools
+	$(call run-cal-bench,segcal_cal_tb)
+	$(call run-cal-bench,segcal_cal_reset_tb)
+
+reset-test: icarus-tools
+	$(call run-cal-bench,segcal_cal_reset_tb)
+
+# Run the d_cosim smoke deck in plain ngspice
+# The deck and its fragment are copied with $ROOT filled in, as signoff does.
+# sim_args gets a relative path, because ngspice lowers the case of that
+# string and Icarus would then miss a file under a mixed-case root.
+cosim-smoke: cosim
+	@mkdir -p $(COSIM_DIR)/smoke
+	@printf 'set num_threads=1\n' > $(COSIM_DIR)/smoke/.spiceinit
+	sed -e 's|"$$ROOT/$(COSIM_VVP)"|"../segcal_cal_cosim.vvp"|' -e 's|$$ROOT|$(CURDIR)|g' benches/cal_cosim.inc > $(COSIM_DIR)/smoke/cal_cosim.inc
+	sed 's|$$ROOT/benches/cal_cosim.inc|cal_cosim.inc|' tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke/cosim_smoke.sp
+	cd $(COSIM_DIR)/smoke && SPICE_USERINIT_DIR=$(CURDIR)/$(COSIM_DIR)/smoke $(NGSPICE) -b cosim_smoke.sp
