@@ -2,8 +2,10 @@ Segcal channel from detector pulse to hit flag
 
 .param cdet=200f
 .param qhit=4f
-.param trel=252n
-.param tpulse=1250n
+.param trel=352n
+.param tpulse=1350n
+.param qcal=0
+.param tcal=146n
 
 * supply ramp from zero
 Vsup vdd_s 0 pwl(0 0 20n {vdd})
@@ -29,9 +31,10 @@ Vrst rst_s 0 pwl(0 0 20n {vdd} {trel} {vdd} {trel+100p} 0)
 Rrst rst_s rst 1k
 
 * logic reset, start and threshold code 4
+* Start waits for the front end, whose 1 pF and 0.4 pF loads take about 70 ns to charge at power-up.
 Vrstn rstn_s 0 pwl(0 0 30n 0 30.05n {vdd})
 Rrstn rstn_s cal_rst_n 1k
-Vstart start_s 0 pwl(0 0 37n 0 37.05n {vdd} 47n {vdd} 47.05n 0)
+Vstart start_s 0 pwl(0 0 137n 0 137.05n {vdd} 147n {vdd} 147.05n 0)
 Rstart start_s cal_start 1k
 Vthr0 thr0 0 0
 Vthr1 thr1 0 0
@@ -43,6 +46,9 @@ Vthr4 thr4 0 0
 * detector: pad capacitance and a 10 ns pulse drawn from the pad
 Cdet pad 0 {cdet}
 Idet pad 0 pulse(0 {qhit/10n} {tpulse} 1n 1n 9n 1)
+
+* a hit during calibration, none unless qcal is set
+Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 
 * calibration logic
 .include cal_cosim.inc
@@ -71,7 +77,7 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
 .include ../cells/segcal_channel.spice
 
-.tran 0.1n 1375n
+.tran 0.1n 1475n
 .save v(hit) v(cal_busy) v(xch.amp_out) v(xch.dac_out) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
 
@@ -79,14 +85,14 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 run
 
 * calibration result
-meas tran busy_end find v(cal_busy) at=250n
+meas tran busy_end find v(cal_busy) at=350n
 let k = 0
 let code_p = 0
 let code_n = 0
 let weight = 1
 while k lt 6
-  meas tran bp find v(trimp$&k) at=240n
-  meas tran bn find v(trimn$&k) at=240n
+  meas tran bp find v(trimp$&k) at=340n
+  meas tran bn find v(trimn$&k) at=340n
   if bp gt 0.5
     let code_p = code_p + weight
   end
@@ -104,7 +110,7 @@ echo trim_n_code = $&code_n
 let flags = 0
 let k = 0
 while k lt 100
-  let tread = 258n + 10n * k + 5n
+  let tread = 363n + 10n * k
   meas tran hk find v(hit) at=$&tread
   if hk gt 0.5
     let flags = flags + 1
@@ -117,7 +123,7 @@ echo false_flags = $&flags
 let hits = 0
 let k = 0
 while k lt 10
-  let tread = 1283n + 10n * k
+  let tread = 1383n + 10n * k
   meas tran hk find v(hit) at=$&tread
   if hk gt 0.5
     let hits = hits + 1
@@ -125,8 +131,8 @@ while k lt 10
   let k = k + 1
 end
 echo hit_4fc = $&hits
-meas tran amp_step find v(xch.amp_out) at=1360n
-meas tran amp_base find v(xch.amp_out) at=1245n
+meas tran amp_step find v(xch.amp_out) at=1460n
+meas tran amp_base find v(xch.amp_out) at=1345n
 let step_mv = (amp_step - amp_base) * 1000
 echo pulse_step_mv = $&step_mv
 .endc

@@ -26,14 +26,14 @@ Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
 Rclk clk_s clk 200
 Rclk_cal clk cal_clk 100
 
-* amplifier reset through calibration, released at 252 ns
-Vrst rst_s 0 pwl(0 0 20n {vdd} 252n {vdd} 252.1n 0)
+* amplifier reset through calibration, released at 352 ns
+Vrst rst_s 0 pwl(0 0 20n {vdd} 352n {vdd} 352.1n 0)
 Rrst rst_s rst 1k
 
 * logic reset, start and threshold code 4
 Vrstn rstn_s 0 pwl(0 0 30n 0 30.05n {vdd})
 Rrstn rstn_s cal_rst_n 1k
-Vstart start_s 0 pwl(0 0 37n 0 37.05n {vdd} 47n {vdd} 47.05n 0)
+Vstart start_s 0 pwl(0 0 137n 0 137.05n {vdd} 147n {vdd} 147.05n 0)
 Rstart start_s cal_start 1k
 Vthr0 thr0 0 0
 Vthr1 thr1 0 0
@@ -78,8 +78,8 @@ XCW3 sfp 0 cparasitic c=8f
 XCW4 sfn 0 cparasitic c=8f
 Chit hit 0 5f
 
-* 1 us window from 300 ns, after calibration and release
-.tran 0.1n 1300n
+* 1 us window from 400 ns, after calibration and release
+.tran 0.1n 1400n
 .save v(vdd) v(vbias_s) v(vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(Vref) i(Vlo) i(Vhi)
 
 
@@ -91,12 +91,12 @@ let w_sf = v(vdd) * i(Visf)
 let w_latch = v(vdd) * i(Vilatch)
 let w_sup = -v(vdd_s) * i(Vsup)
 let w_refs = -v(vbias_s) * i(Vbias) - v(vref_s) * i(Vref) - v(vlo_s) * i(Vlo) - v(vhi_s) * i(Vhi)
-meas tran p_csa avg w_csa from=300n to=1300n
-meas tran p_dac avg w_dac from=300n to=1300n
-meas tran p_sf avg w_sf from=300n to=1300n
-meas tran p_latch avg w_latch from=300n to=1300n
-meas tran p_sup avg w_sup from=300n to=1300n
-meas tran p_refs avg w_refs from=300n to=1300n
+meas tran p_csa avg w_csa from=400n to=1400n
+meas tran p_dac avg w_dac from=400n to=1400n
+meas tran p_sf avg w_sf from=400n to=1400n
+meas tran p_latch avg w_latch from=400n to=1400n
+meas tran p_sup avg w_sup from=400n to=1400n
+meas tran p_refs avg w_refs from=400n to=1400n
 let total = (p_sup + p_refs) * 1e6
 let csa = p_csa * 1e6
 let dac = p_dac * 1e6

@@ -11,8 +11,8 @@ Vsup vdd_s 0 pwl(0 0 20n {vdd})
 Rsup vdd_s vdd 0.5
 
 * vref steps to the ramp's start after calibration, then rises one ramp step a cycle
-* Calibration ends near 110 ns. The ramp starts at 150 ns, so its decisions fall at 155 ns and every 10 ns after.
-Vref vref_s 0 pwl(0 0 20n 0.35 130n 0.35 131n {0.35-span} 150n {0.35-span} {150n+2*span/ramp_step*10n} {0.35+span})
+* Calibration ends near 220 ns. The ramp starts at 250 ns, so its decisions fall at 255 ns and every 10 ns after.
+Vref vref_s 0 pwl(0 0 20n 0.35 230n 0.35 231n {0.35-span} 250n {0.35-span} {250n+2*span/ramp_step*10n} {0.35+span})
 Rref vref_s vref 1k
 Vlo vlo_s 0 pwl(0 0 20n {0.35+vlo_shift})
 Rlo vlo_s vlo 50
@@ -31,9 +31,10 @@ Vrst rst_s 0 pwl(0 0 20n {vdd})
 Rrst rst_s rst 1k
 
 * logic reset and start; cal=0 holds start low, so the banks stay empty
+* Start waits for the front end, whose 1 pF and 0.4 pF loads take about 70 ns to charge at power-up.
 Vrstn rstn_s 0 pwl(0 0 30n 0 30.05n {vdd})
 Rrstn rstn_s cal_rst_n 1k
-Vstart start_s 0 pwl(0 0 37n 0 37.05n {cal*vdd} 47n {cal*vdd} 47.05n 0)
+Vstart start_s 0 pwl(0 0 137n 0 137.05n {cal*vdd} 147n {cal*vdd} 147.05n 0)
 Rstart start_s cal_start 1k
 Vthr0 thr0 0 0
 Vthr1 thr1 0 0
@@ -71,7 +72,7 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
 .include ../cells/segcal_channel.spice
 
-.tran 0.1n {160n+2*span/ramp_step*10n}
+.tran 0.1n {260n+2*span/ramp_step*10n}
 .save v(hit) v(vref) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
 
@@ -79,14 +80,14 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 run
 
 * calibration result
-meas tran vref_cal find v(vref) at=100n
+meas tran vref_cal find v(vref) at=200n
 let k = 0
 let code_p = 0
 let code_n = 0
 let weight = 1
 while k lt 6
-  meas tran bp find v(trimp$&k) at=140n
-  meas tran bn find v(trimn$&k) at=140n
+  meas tran bp find v(trimp$&k) at=240n
+  meas tran bn find v(trimn$&k) at=240n
   if bp gt 0.5
     let code_p = code_p + weight
   end
@@ -106,7 +107,7 @@ let k = 0
 let found = 0
 let offset = 0
 while found eq 0
-  let tedge = 155n + 10n * k
+  let tedge = 255n + 10n * k
   let tread = tedge + 8n
   if tread gt tend
     meas tran vlast find v(vref) at=$&tedge

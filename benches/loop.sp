@@ -1,0 +1,141 @@
+Segcal amplifier loop gain
+
+.param cdet=200f
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* bench references and biases
+Vref vref_s 0 0.35
+Rref vref_s vref 1k
+Vlo vlo_s 0 0.35
+Rlo vlo_s vlo 50
+Vhi vhi_s 0 0.39
+Rhi vhi_s vhi 50
+Ibcsa vdd ibias_csa 5u
+Ibsf vdd ibias_sf 5u
+
+* reset low for the running loop, raised to vdd below for the reset loop
+Vrst rst_s 0 0
+Rrst rst_s rst 1k
+
+* threshold code 0
+Vcode code_s 0 0
+Rc0 code_s code0 1k
+Rc1 code_s code1 1k
+Rc2 code_s code2 1k
+Rc3 code_s code3 1k
+Rc4 code_s code4 1k
+
+* detector pad, and the inductor that holds the DC point with rst low
+Cdet pad 0 {cdet}
+Lhold amp_out pad 1G
+
+* amplifier, follower pair and DAC
+XCSA pad amp_out vref rst ibias_csa vdd 0 segcal_csa
+XDAC code0 code1 code2 code3 code4 vlo vhi dac_out vdd 0 segcal_dac
+XSF amp_out dac_out sfp sfn ibias_sf vdd 0 segcal_follower
+
+* latch inputs, 10 fF each until the latch has its ports
+XCLP sfp 0 cap_cmim w=2.5u l=2.5u
+XCLN sfn 0 cap_cmim w=2.5u l=2.5u
+
+* wire loads between blocks
+XCW1 amp_out 0 cparasitic c=10f
+XCW2 dac_out 0 cparasitic c=10f
+XCW3 sfp 0 cparasitic c=8f
+XCW4 sfn 0 cparasitic c=8f
+
+* loop probe
+* Vloop and Iloop hang idle on the intact circuit. In the copy made below, the gate of XMIN1
+* moves from pad to its own node and Vloop is reconnected to it, so Vloop carries the voltage
+* injection and Iloop the current injection of the same break.
+Vloop loop_gate pad dc 0 ac 0
+Iloop 0 pad dc 0 ac 0
+
+.control
+* run the intact circuit once for its DC point
+op
+set plot_intact = $curplot
+
+* break the loop in a copy of this run
+* .probe reaches only top-level instances, and the loop closes inside segcal_csa, so the
+* gate of the input device is moved to its own node in a copy of the cells the run uses.
+* ngspice strips backslashes from shell lines, so the sed patterns are written without them.
+* If the pattern stops matching, i(vloop) stays zero and the deck stops on the division below.
+shell cp cells.spice loop_cells.spice
+shell sed -i -e "/^.subckt segcal_csa /,/^.ends/s/^XMIN1 fold1 in /XMIN1 fold1 loop_gate /" loop_cells.spice
+shell cp run.sp loop_run.sp
+shell sed -i -e "s/^.include cells.spice/.include loop_cells.spice/" -e "s/^Vloop loop_gate /Vloop xcsa.loop_gate /" -e "/^.control/,/^.endc/d" loop_run.sp
+source loop_run.sp
+
+* check that the copy holds the same DC point
+op
+let dc_shift = abs(v(amp_out) - {$plot_intact}.v(amp_out)) * 1e6
+set shift_uv = "$&dc_shift"
+let v_high = v(vdd)
+set rst_high = "$&v_high"
+
+* inject voltage, then current, with rst low
+alter @vloop[acmag] = 1
+alter @iloop[acmag] = 0
+ac dec 40 1k 10G
+set plot_vrun = $curplot
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
+ac dec 40 1k 10G
+set plot_irun = $curplot
+
+* inject voltage, then current, in reset
+alter vrst dc = $rst_high
+alter @vloop[acmag] = 1
+alter @iloop[acmag] = 0
+ac dec 40 1k 10G
+set plot_vrst = $curplot
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
+ac dec 40 1k 10G
+set plot_irst = $curplot
+
+* loop gain from the two injections of each state
+* Tian's combination (Striving for small-signal stability, IEEE Circuits and Devices, 2001)
+* of the voltage ratio tv and the current ratio ti, exact for a bilateral break.
+let vx_run = {$plot_vrun}.v(pad)
+let vy_run = {$plot_vrun}.v(xcsa.loop_gate)
+let is_run = {$plot_irun}.i(vloop)
+let vx_rst = {$plot_vrst}.v(pad)
+let vy_rst = {$plot_vrst}.v(xcsa.loop_gate)
+let is_rst = {$plot_irst}.i(vloop)
+let tv_run = -vx_run / vy_run
+let ti_run = (1 + is_run) / (-is_run)
+let t_run = (tv_run * ti_run - 1) / (tv_run + ti_run + 2)
+let tv_rst = -vx_rst / vy_rst
+let ti_rst = (1 + is_rst) / (-is_rst)
+let t_rst = (tv_rst * ti_rst - 1) / (tv_rst + ti_rst + 2)
+let mag_run = mag(t_run)
+let ph_run = 180 / pi * cph(t_run)
+let mag_rst = mag(t_rst)
+let ph_rst = 180 / pi * cph(t_rst)
+
+* margins at the unity crossing
+meas ac fu_run when mag_run=1 fall=1
+meas ac phu_run find ph_run when mag_run=1 fall=1
+meas ac fu_rst when mag_rst=1 fall=1
+meas ac phu_rst find ph_rst when mag_rst=1 fall=1
+let pm_run = 180 + phu_run
+let pm_rst = 180 + phu_rst
+let pm = min(pm_run, pm_rst)
+let ugf_run = fu_run / 1e6
+let ugf_rst = fu_rst / 1e6
+let gain_run = db(mag_run[0])
+let gain_rst = db(mag_rst[0])
+echo phase_margin_deg = $&pm
+echo pm_run_deg = $&pm_run
+echo pm_reset_deg = $&pm_rst
+echo ugf_run_mhz = $&ugf_run
+echo ugf_reset_mhz = $&ugf_rst
+echo loop_gain_run_db = $&gain_run
+echo loop_gain_reset_db = $&gain_rst
+echo dc_shift_uv = $shift_uv
+.endc
+.end

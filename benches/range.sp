@@ -1,0 +1,105 @@
+Segcal trim range referred to the amplifier output
+
+.param span=45m
+.param ramp_step=1m
+
+* supply and references
+Vsup vdd_s 0 pwl(0 0 20n {vdd})
+Rsup vdd_s vdd 0.5
+Vlo vlo_s 0 pwl(0 0 20n 0.35)
+Rlo vlo_s vlo 50
+Vhi vhi_s 0 pwl(0 0 20n 0.39)
+Rhi vhi_s vhi 50
+
+* amplifier output stand-in, a ramp of one step a cycle across the span
+* Decisions fall at 105 ns and every 10 ns after, one ramp step apart.
+Vamp amp_s 0 pwl(0 0 20n {0.35-span} 100n {0.35-span} {100n+2*span/ramp_step*10n} {0.35+span})
+Ramp amp_s amp_out 1k
+
+* clock, 100 MHz, first rising edge at 25 ns
+Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
+Rclk clk_s clk 200
+
+* trim lines: empty, trim_p full, trim_n full
+Vzero zero 0 0
+Vone one_s 0 pwl(0 0 20n {vdd})
+Rone one_s one 500
+
+* three channels from the amplifier output on, one for each code
+XDAC_zero zero zero zero zero zero vlo vhi dac_zero vdd 0 segcal_dac
+XSF_zero amp_out dac_zero sfp_zero sfn_zero ibias_zero vdd 0 segcal_follower
+XLATCH_zero sfp_zero sfn_zero clk zero zero zero zero zero zero zero zero zero zero zero zero hit_zero vdd 0 segcal_latch
+XCWP_zero sfp_zero 0 cparasitic c=8f
+XCWN_zero sfn_zero 0 cparasitic c=8f
+Chit_zero hit_zero 0 5f
+XDAC_p zero zero zero zero zero vlo vhi dac_p vdd 0 segcal_dac
+XSF_p amp_out dac_p sfp_p sfn_p ibias_p vdd 0 segcal_follower
+XLATCH_p sfp_p sfn_p clk one one one one one one zero zero zero zero zero zero hit_p vdd 0 segcal_latch
+XCWP_p sfp_p 0 cparasitic c=8f
+XCWN_p sfn_p 0 cparasitic c=8f
+Chit_p hit_p 0 5f
+XDAC_n zero zero zero zero zero vlo vhi dac_n vdd 0 segcal_dac
+XSF_n amp_out dac_n sfp_n sfn_n ibias_n vdd 0 segcal_follower
+XLATCH_n sfp_n sfn_n clk zero zero zero zero zero zero one one one one one one hit_n vdd 0 segcal_latch
+XCWP_n sfp_n 0 cparasitic c=8f
+XCWN_n sfn_n 0 cparasitic c=8f
+Chit_n hit_n 0 5f
+
+* each follower pair on its own 5 uA
+Ib_zero vdd ibias_zero pwl(0 0 20n 5u)
+Ib_p vdd ibias_p pwl(0 0 20n 5u)
+Ib_n vdd ibias_n pwl(0 0 20n 5u)
+
+.tran 0.1n {110n+2*span/ramp_step*10n}
+.save v(amp_out) v(hit_zero) v(hit_p) v(hit_n)
+
+.control
+run
+
+* first flagged decision of each channel
+* A decision taken at edge t is read at t + 8 ns. With no flag in the ramp the trip is one step past its end.
+let tend = time[length(time) - 1]
+let trips = ( 0 0 0 )
+let c = 0
+while c lt 3
+  let k = 0
+  let found = 0
+  while found eq 0
+    let tedge = 105n + 10n * k
+    let tread = tedge + 8n
+    if tread gt tend
+      meas tran vlast find v(amp_out) at=$&tedge
+      let trips[c] = vlast + 1m
+      let found = 1
+    else
+      if c eq 0
+        meas tran hk find v(hit_zero) at=$&tread
+      end
+      if c eq 1
+        meas tran hk find v(hit_p) at=$&tread
+      end
+      if c eq 2
+        meas tran hk find v(hit_n) at=$&tread
+      end
+      if hk gt 0.5
+        meas tran vtrip find v(amp_out) at=$&tedge
+        let trips[c] = vtrip
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  let c = c + 1
+end
+let range_p = (trips[1] - trips[0]) * 1000
+let range_n = (trips[0] - trips[2]) * 1000
+let offset0 = (trips[0] - 0.35) * 1000
+echo trip_zero_mv = $&offset0
+echo range_p_mv = $&range_p
+echo range_n_mv = $&range_n
+let least = range_p
+if range_n lt range_p
+  let least = range_n
+end
+echo range_mv = $&least
+.endc

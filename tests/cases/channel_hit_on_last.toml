@@ -1,0 +1,13 @@
+# A 4 fC hit on the last decision of calibration, then the usual quiet cycles and 4 fC hit
+# With a single search the hit can clear the least significant bit and leave up to two steps of offset.
+bench = "channel"
+corner = "tt"
+listed_miss = "repeated_search"
+
+[[run]]
+name = "hit_on_last"
+at = {qcal = "4f", tcal = "206n"}
+
+[expect]
+hit_4fc = 10
+false_flags = 0
