@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 PYTHON ?= python3
 CONFIG := signoff/segcal.toml
-BENCHES := gain loop noise channel trim latency power linearity
+BENCHES := gain loop noise channel trim latency power linearity latch dac range
 JOBS ?= $(shell nproc)
 
 include mk/cosim.mk

@@ -61,26 +61,45 @@ meas tran tcross when v(xch.sfp)=v(xch.sfn) rise=1 from=218.3n
 let tc_found = tcross - 218.3n
 echo tc_ns = $&tc_found
 alterparam tc = $&tc_found
+* keep tc as a variable; vectors stay in the first run's plot
+set tcv = $&tc_found
 reset
 
 * second pass: the delay of each slot, hit rising through half supply
 run
 meas tran vsupply find v(vdd) at=200n
 let half = vsupply / 2
-let starts = ( 218.3n 0 0 515n 617.5n 720n 822.5n )
-let starts[1] = 315n - tc_found + 50p
-let starts[2] = 415n - tc_found + 0.5n
-let worst = 0
-let k = 0
-while k lt 7
-  let t0 = starts[k]
-  meas tran thit when v(hit)=$&half rise=1 from=$&t0
-  let delay = (thit - t0) * 1e9
-  echo delay_slot$&k = $&delay
-  if delay gt worst
-    let worst = delay
-  end
-  let k = k + 1
-end
+* one measure a slot; a slot that never flags leaves its delay unset, and the worst below fails to print
+let t0 = 218.3n
+meas tran thit0 when v(hit)=$&half rise=1 from=$&t0
+let d0 = (thit0 - t0) * 1e9
+echo delay_slot0 = $&d0
+let t1 = 315n - $tcv + 50p
+meas tran thit1 when v(hit)=$&half rise=1 from=$&t1
+let d1 = (thit1 - t1) * 1e9
+echo delay_slot1 = $&d1
+let t2 = 415n - $tcv + 0.5n
+meas tran thit2 when v(hit)=$&half rise=1 from=$&t2
+let d2 = (thit2 - t2) * 1e9
+echo delay_slot2 = $&d2
+let t3 = 515n
+meas tran thit3 when v(hit)=$&half rise=1 from=$&t3
+let d3 = (thit3 - t3) * 1e9
+echo delay_slot3 = $&d3
+let t4 = 617.5n
+meas tran thit4 when v(hit)=$&half rise=1 from=$&t4
+let d4 = (thit4 - t4) * 1e9
+echo delay_slot4 = $&d4
+let t5 = 720n
+meas tran thit5 when v(hit)=$&half rise=1 from=$&t5
+let d5 = (thit5 - t5) * 1e9
+echo delay_slot5 = $&d5
+let t6 = 822.5n
+meas tran thit6 when v(hit)=$&half rise=1 from=$&t6
+let d6 = (thit6 - t6) * 1e9
+echo delay_slot6 = $&d6
+compose dall values $&d0 $&d1 $&d2 $&d3 $&d4 $&d5 $&d6
+let worst = vecmax(dall)
 echo delay_ns = $&worst
 .endc
+.end

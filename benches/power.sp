@@ -80,7 +80,7 @@ Chit hit 0 5f
 
 * 1 us window from 400 ns, after calibration and release
 .tran 0.1n 1400n
-.save v(vdd) v(vbias_s) v(vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(Vref) i(Vlo) i(Vhi)
+.save v(vdd) v(vdd_s) v(vbias_s) v(vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(Vref) i(Vlo) i(Vhi)
 
 
 .control

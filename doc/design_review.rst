@@ -55,8 +55,8 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
    * - 9
      - At the slow corner the plan's bank (Cu 2.2 fF, C0 130 fF, I/gm 50 mV) reaches only about 19 to 26 mV of range, against 30 mV budgeted. About 1% of pixels could not be trimmed, and no row measured the range.
      - serious
-     - The latch was sized against range and step together. A row of the project's own, ``trim_range``, holds the range each way referred to amp_out at the slow corner, 0 and 85 C.
-     - ``trim_range`` row on the range bench
+     - The case held: with the bank switch on the internal node, as planned, the first latch reached 26 mV at the latch input at ss and 0 C while its step at ff was 1.05 mV. The switch moved to the bottom plate of each unit (an NMOS to ground when the bit is on, a PMOS that precharges the floating plate when it is off), so a unit counts fully at every corner, and C0 and the pair were sized against step and range together. A row of the project's own, ``trim_range``, holds the range each way referred to amp_out at the slow corner, 0 and 85 C.
+     - ``trim_range`` row on the range bench; the latch bench prints the step and the range at the latch input; the design note "Bank switch at the internal node lost range at the slow corner"
    * - 10
      - The loop was checked only with rst low. In reset the amplifier is a unity-gain buffer and its crossover is about 1.4 times higher, so it has less margin in the state that calibration uses.
      - serious

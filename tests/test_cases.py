@@ -37,9 +37,9 @@ def simulate(case, run):
     print("running", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     logs = sorted(out.glob(f"spec/{case['bench']}/*/run.log"))
-    if len(logs) != 1:
-        raise AssertionError(f"{case['name']}/{run['name']}: expected one run log, found {len(logs)}\n{done.stdout}\n{done.stderr}")
-    return figures(logs[0]), done
+    if not logs:
+        raise AssertionError(f"{case['name']}/{run['name']}: no run log (exit {done.returncode})\n{done.stdout}\n{done.stderr}")
+    return {log.parent.name: figures(log) for log in logs}, done
 
 
 def load(path):
@@ -71,12 +71,21 @@ def test_case(path, results):
     cases, futures = results
     case = cases[path.stem]
     expect = case["expect"]
-    runs = {run["name"]: futures[(case["name"], run["name"])].result()[0] for run in case["run"]}
-    if case.get("listed_miss"):
-        # A known miss stays in and is listed in signoff/pending; its outcome is printed, not judged.
-        listed = (ROOT / "signoff" / "pending").read_text().split()
-        assert case["listed_miss"] in listed, f"{case['name']} is a listed miss, but {case['listed_miss']} is not in signoff/pending"
+    logs = {run["name"]: futures[(case["name"], run["name"])].result()[0] for run in case["run"]}
     checks = []
+
+    # Offset and bank cases read one run each; the channel bench also sweeps the pad capacitance
+    def single(name):
+        if len(logs[name]) != 1:
+            raise AssertionError(f"{case['name']}/{name}: expected one run log, found {sorted(logs[name])}")
+        (values,) = logs[name].values()
+        return values
+
+    runs = {name: single(name) for name in logs} if "offset_shift_mv" in expect or "bank" in expect else {}
+    if case.get("listed_miss"):
+        # A known miss stays in and is listed in signoff/pending; when it misses, it is marked xfail and printed.
+        listed = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+        assert case["listed_miss"] in listed, f"{case['name']} is a listed miss, but {case['listed_miss']} is not in signoff/pending"
 
     if "offset_shift_mv" in expect:
         first, second = (figure(runs[run["name"]], "offset_mv", run["name"]) for run in case["run"])
@@ -93,12 +102,14 @@ def test_case(path, results):
         checks.append((own > 0 and other == 0, f"code on bank {expect['bank']}"))
         checks.append((abs(offset) <= expect["offset_limit_mv"], f"offset {offset:.3f} mV"))
 
+    # Every run of a channel case must meet the figure
     for name in ("hit_4fc", "false_flags"):
         if name in expect:
-            (values,) = runs.values()
-            value = figure(values, name, case["name"])
-            print(f"{case['name']}: {name} = {value:g}")
-            checks.append((value == expect[name], f"{name} {value:g}"))
+            for run_name, per_folder in logs.items():
+                for folder, values in per_folder.items():
+                    value = figure(values, name, f"{run_name} {folder}")
+                    print(f"{case['name']} {folder}: {name} = {value:g}")
+                    checks.append((value == expect[name], f"{name} {value:g} in {folder}"))
 
     if not checks:
         raise AssertionError(f"{case['name']} expects nothing that this test knows")

@@ -1,0 +1,17 @@
+# Latch power over its budget line
+
+**Seen.** The power bench at tt (1.2 V, 27 C, 100 MHz, logic idle after calibration; run
+`signoff sim signoff/segcal.toml power --corner tt`, schematic) gave the latch 84.9 uW against
+the plan's 60 uW line. The channel total was 182.5 uW against the 250 uW limit: amplifier
+65.1 uW, followers 20.4 uW, DAC under 0.01 uW, bench references 12.1 uW.
+
+**Cause.** Each internal node swings rail to rail every cycle. C0 grew from the plan's
+130 fF to 177 fF (a 10.8 um square) so that the largest trim step stays under 0.9 mV at
+the fast corner, and the pair's drains, the switch junctions and the wire add about 40 fF
+more. With both nodes at about 0.22 pF, 2 C VDD^2 f alone is about 63 uW; the clock
+buffer, the twelve bank NANDs and the output stages take the rest.
+
+**Kept.** The budget line is the plan's, not a limit: the total keeps 27% margin to
+250 uW, and the amplifier and DAC sit under their lines by more than the latch is over.
+Half of C0 could be saved only by a smaller I/gm, that is a pair deeper in weak
+inversion, which slows the decision at ss; that trade is left for the drawn latch.
