@@ -22,7 +22,7 @@ XCNa inna 0 cap_cmim w=16.3u l=16.3u
 Rca clks clka 500
 Xa inpa inna clka 0 0 0 0 0 0 0 0 0 0 0 0 hita vdda 0 segcal_latch
 Cha hita 0 5f
-* copy b: one unit on p, the largest step
+* copy b: one unit on p
 Vpb spb 0 pwl(0 {cm} 805n {cm+1m})
 Vnb snb 0 pwl(0 {cm} 805n {cm-1m})
 Rpb spb inpb 10k

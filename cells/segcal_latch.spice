@@ -1,11 +1,4 @@
 * Segcal StrongARM latch
-* Decides at each rising clk edge whether inp is above inn; hit = 1 when it is.
-* Offset trim: two 6-bit binary banks of 1.15 um cap_cmim units on the internal nodes
-* p (drain of the inp device) and n (drain of the inn device). A unit that is on loads its
-* node and slows that side. Each unit hangs from its node by its top plate; its bottom
-* plate is grounded by an NMOS switch when the bit is on, and otherwise floats during the
-* evaluation after a PMOS has held it at vdd through the precharge. The bank switch thus
-* works at ground, where it stays on through the whole integration at every corner.
 
 .subckt segcal_latch inp inn clk trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd vss
 
@@ -21,7 +14,7 @@ XM1 p inp tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 XM2 n inn tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XM1
 
 * cross-coupled pair
-XM3 outp outn p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration, about 1.5 ns decision at ss with 5 fF on outp
+XM3 outp outn p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration; the latch bench decides in 3.3 ns at ss with 5 fF on hit
 XM4 outn outp n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM3
 XM5 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XM3, enough to restore the high side
 XM6 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM5
@@ -37,6 +30,9 @@ XC0P p vss cap_cmim w=10.8u l=10.8u $ 177 fF; with the pair's I/gm sets the step
 XC0N n vss cap_cmim w=10.8u l=10.8u $ matches XC0P
 
 * trim bank on node p (inp side), bit k has 2^k units
+* Each unit hangs from the node by its top plate and is switched at its bottom plate. A bit
+* that is on grounds the plate through an NMOS, which keeps full drive at every corner; a
+* bit that is off lets the plate float in evaluation after a PMOS held it at vdd.
 XMIP0N trimbp0 trimp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver from the logic line, minimum size, sees one gate pair
 XMIP0P trimbp0 trimp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP0N
 XMOP0N onp0 trimbp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter restores the polarity for the switch
@@ -58,8 +54,8 @@ XMAP1P1 prep1 trimbp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAP1P2 prep1 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSP1 fp1 onp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 x bit 0, so every bit settles with the same time constant
 XMRP1 fp1 prep1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 x bit 0, as XMSP1
-XUP1_0 p fp1 cap_cmim w=1.15u l=1.15u
-XUP1_1 p fp1 cap_cmim w=1.15u l=1.15u
+XUP1_0 p fp1 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP1_1 p fp1 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP2N trimbp2 trimp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP2P trimbp2 trimp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP2N
 XMOP2N onp2 trimbp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -70,10 +66,10 @@ XMAP2P1 prep2 trimbp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAP2P2 prep2 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSP2 fp2 onp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, so every bit settles with the same time constant
 XMRP2 fp2 prep2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, as XMSP2
-XUP2_0 p fp2 cap_cmim w=1.15u l=1.15u
-XUP2_1 p fp2 cap_cmim w=1.15u l=1.15u
-XUP2_2 p fp2 cap_cmim w=1.15u l=1.15u
-XUP2_3 p fp2 cap_cmim w=1.15u l=1.15u
+XUP2_0 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP2_1 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP2_2 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP2_3 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP3N trimbp3 trimp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP3P trimbp3 trimp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP3N
 XMOP3N onp3 trimbp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -84,14 +80,14 @@ XMAP3P1 prep3 trimbp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAP3P2 prep3 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSP3 fp3 onp3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, so every bit settles with the same time constant
 XMRP3 fp3 prep3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, as XMSP3
-XUP3_0 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_1 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_2 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_3 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_4 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_5 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_6 p fp3 cap_cmim w=1.15u l=1.15u
-XUP3_7 p fp3 cap_cmim w=1.15u l=1.15u
+XUP3_0 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_1 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_2 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_3 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_4 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_5 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_6 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP3_7 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP4N trimbp4 trimp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP4P trimbp4 trimp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP4N
 XMOP4N onp4 trimbp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -102,22 +98,22 @@ XMAP4P1 prep4 trimbp4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAP4P2 prep4 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSP4 fp4 onp4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 x bit 0, so every bit settles with the same time constant
 XMRP4 fp4 prep4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 x bit 0, as XMSP4
-XUP4_0 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_1 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_2 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_3 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_4 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_5 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_6 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_7 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_8 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_9 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_10 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_11 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_12 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_13 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_14 p fp4 cap_cmim w=1.15u l=1.15u
-XUP4_15 p fp4 cap_cmim w=1.15u l=1.15u
+XUP4_0 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_1 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_2 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_3 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_4 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_5 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_6 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_7 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_8 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_9 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_10 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_11 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_12 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_13 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_14 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP4_15 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP5N trimbp5 trimp5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP5P trimbp5 trimp5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP5N
 XMOP5N onp5 trimbp5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -128,38 +124,38 @@ XMAP5P1 prep5 trimbp5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAP5P2 prep5 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSP5 fp5 onp5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 32 x bit 0, so every bit settles with the same time constant
 XMRP5 fp5 prep5 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 32 x bit 0, as XMSP5
-XUP5_0 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_1 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_2 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_3 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_4 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_5 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_6 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_7 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_8 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_9 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_10 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_11 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_12 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_13 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_14 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_15 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_16 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_17 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_18 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_19 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_20 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_21 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_22 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_23 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_24 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_25 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_26 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_27 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_28 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_29 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_30 p fp5 cap_cmim w=1.15u l=1.15u
-XUP5_31 p fp5 cap_cmim w=1.15u l=1.15u
+XUP5_0 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_1 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_2 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_3 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_4 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_5 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_6 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_7 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_8 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_9 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_10 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_11 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_12 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_13 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_14 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_15 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_16 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_17 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_18 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_19 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_20 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_21 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_22 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_23 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_24 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_25 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_26 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_27 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_28 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_29 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_30 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUP5_31 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 
 * trim bank on node n (inn side), bit k has 2^k units
 XMIN0N trimbn0 trimn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver from the logic line, minimum size, sees one gate pair
@@ -183,8 +179,8 @@ XMAN1P1 pren1 trimbn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAN1P2 pren1 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSN1 fn1 onn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 x bit 0, so every bit settles with the same time constant
 XMRN1 fn1 pren1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 x bit 0, as XMSN1
-XUN1_0 n fn1 cap_cmim w=1.15u l=1.15u
-XUN1_1 n fn1 cap_cmim w=1.15u l=1.15u
+XUN1_0 n fn1 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN1_1 n fn1 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN2N trimbn2 trimn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN2P trimbn2 trimn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN2N
 XMON2N onn2 trimbn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -195,10 +191,10 @@ XMAN2P1 pren2 trimbn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAN2P2 pren2 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSN2 fn2 onn2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, so every bit settles with the same time constant
 XMRN2 fn2 pren2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, as XMSN2
-XUN2_0 n fn2 cap_cmim w=1.15u l=1.15u
-XUN2_1 n fn2 cap_cmim w=1.15u l=1.15u
-XUN2_2 n fn2 cap_cmim w=1.15u l=1.15u
-XUN2_3 n fn2 cap_cmim w=1.15u l=1.15u
+XUN2_0 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN2_1 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN2_2 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN2_3 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN3N trimbn3 trimn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN3P trimbn3 trimn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN3N
 XMON3N onn3 trimbn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -209,14 +205,14 @@ XMAN3P1 pren3 trimbn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAN3P2 pren3 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSN3 fn3 onn3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, so every bit settles with the same time constant
 XMRN3 fn3 pren3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, as XMSN3
-XUN3_0 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_1 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_2 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_3 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_4 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_5 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_6 n fn3 cap_cmim w=1.15u l=1.15u
-XUN3_7 n fn3 cap_cmim w=1.15u l=1.15u
+XUN3_0 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_1 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_2 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_3 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_4 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_5 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_6 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN3_7 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN4N trimbn4 trimn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN4P trimbn4 trimn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN4N
 XMON4N onn4 trimbn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -227,22 +223,22 @@ XMAN4P1 pren4 trimbn4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAN4P2 pren4 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSN4 fn4 onn4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 x bit 0, so every bit settles with the same time constant
 XMRN4 fn4 pren4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 x bit 0, as XMSN4
-XUN4_0 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_1 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_2 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_3 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_4 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_5 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_6 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_7 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_8 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_9 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_10 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_11 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_12 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_13 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_14 n fn4 cap_cmim w=1.15u l=1.15u
-XUN4_15 n fn4 cap_cmim w=1.15u l=1.15u
+XUN4_0 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_1 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_2 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_3 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_4 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_5 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_6 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_7 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_8 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_9 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_10 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_11 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_12 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_13 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_14 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN4_15 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN5N trimbn5 trimn5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN5P trimbn5 trimn5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN5N
 XMON5N onn5 trimbn5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -253,38 +249,38 @@ XMAN5P1 pren5 trimbn5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMAN5P2 pren5 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
 XMSN5 fn5 onn5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 32 x bit 0, so every bit settles with the same time constant
 XMRN5 fn5 pren5 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 32 x bit 0, as XMSN5
-XUN5_0 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_1 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_2 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_3 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_4 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_5 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_6 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_7 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_8 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_9 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_10 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_11 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_12 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_13 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_14 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_15 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_16 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_17 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_18 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_19 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_20 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_21 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_22 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_23 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_24 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_25 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_26 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_27 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_28 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_29 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_30 n fn5 cap_cmim w=1.15u l=1.15u
-XUN5_31 n fn5 cap_cmim w=1.15u l=1.15u
+XUN5_0 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_1 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_2 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_3 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_4 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_5 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_6 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_7 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_8 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_9 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_10 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_11 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_12 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_13 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_14 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_15 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_16 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_17 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_18 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_19 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_20 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_21 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_22 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_23 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_24 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_25 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_26 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_27 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_28 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_29 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_30 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
+XUN5_31 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 
 * output buffers: each side sees the same load whatever the SR latch holds
 XMBP1N bufap outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, loads outp with about 1 fF

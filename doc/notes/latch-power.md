@@ -11,7 +11,9 @@ the fast corner, and the pair's drains, the switch junctions and the wire add ab
 more. With both nodes at about 0.22 pF, 2 C VDD^2 f alone is about 63 uW; the clock
 buffer, the twelve bank NANDs and the output stages take the rest.
 
-**Kept.** The budget line is the plan's, not a limit: the total keeps 27% margin to
-250 uW, and the amplifier and DAC sit under their lines by more than the latch is over.
+**Kept.** The budget line is the plan's, not a limit. The other lines together sit
+27.5 uW under the plan (amplifier 14.9, followers 4.6, DAC 5.0, references 2.9), more than
+the latch's 24.9 uW over, so the total stays under the plan's 185 uW and keeps 27% margin
+to the 250 uW limit.
 Half of C0 could be saved only by a smaller I/gm, that is a pair deeper in weak
 inversion, which slows the decision at ss; that trade is left for the drawn latch.
