@@ -6,12 +6,21 @@ PYTHON ?= python3
 CONFIG := signoff/segcal.toml
 BENCHES := gain loop noise channel trim latency power linearity latch dac range
 JOBS ?= $(shell nproc)
+CORNER ?= ss
+VDD ?= 1.08
+TEMP ?= 0,85
+SEEDS ?= 40
+
+# The included files hold rules of their own, so name the default goal here
+.DEFAULT_GOAL := all
 
 include mk/cosim.mk
+include mk/crossings.mk
+include mk/layout.mk
 
-.PHONY: all tools typ corners signoff test pending mc layout pex scurve datasheet clean
+.PHONY: all tools typ corners signoff test pending mc scurve datasheet clean
 
-all: cosim
+all: cosim layout
 
 # Stop early when a tool or the kit is missing
 tools: icarus-tools
@@ -20,13 +29,23 @@ tools: icarus-tools
 	@command -v $(NGSPICE) >/dev/null 2>&1 || { echo "error: $(NGSPICE) not found; ngspice 45 with XSPICE is needed" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "error: $(SIGNOFF) not found; the sign-off command must be installed" >&2; exit 1; }
 
-# Run the whole channel and every bench at the typical corner
+# Run the whole channel and every bench at the typical corner, without mismatch
 typ: tools cosim
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS)
+	@echo "running $(BENCHES) at tt without mismatch, $(JOBS) at a time, in build/typ"
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typ
 
-# Run every bench at slow, typical and fast
+# Run every bench at slow, typical and fast, the latency bench with its fixed phases too
 corners: tools cosim
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt,ss,ff -j $(JOBS)
+	@echo "running $(BENCHES) at tt, ss and ff without mismatch, in build/corners"
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt,ss,ff --samples 0 --at phases=1 -j $(JOBS) --out build/corners
+
+# Offset of each seed before and after trim, with the trim range at the same corner
+mc: tools cosim
+	@echo "running the trim bench for $(SEEDS) seeds at $(CORNER), $(VDD) V, $(TEMP) C, in build/mc"
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at untrimmed=1 --samples $(SEEDS) -j $(JOBS) --out build/mc/trim
+	@echo "running the range bench at $(CORNER), $(VDD) V, $(TEMP) C"
+	$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 -j $(JOBS) --out build/mc/range
+	$(PYTHON) mk/mc_table.py build/mc
 
 # Sign off, whole
 signoff: tools cosim
@@ -41,7 +60,7 @@ pending:
 	@cat signoff/pending
 
 # Targets of later work
-mc layout pex scurve datasheet:
+scurve datasheet:
 	@echo "error: make $@ is not built yet; it is listed in signoff/pending" >&2; exit 2
 
 clean:

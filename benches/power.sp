@@ -24,48 +24,21 @@ Rhi vhi_s vhi 50
 * clock, 100 MHz, first rising edge at 25 ns
 Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
 Rclk clk_s clk 200
-Rclk_cal clk cal_clk 100
 
 * amplifier reset through calibration, released at 352 ns
 Vrst rst_s 0 pwl(0 0 20n {vdd} 352n {vdd} 352.1n 0)
 Rrst rst_s rst 1k
 
-* logic reset, start and threshold code 4
-Vrstn rstn_s 0 pwl(0 0 30n 0 30.05n {vdd})
-Rrstn rstn_s cal_rst_n 1k
-Vstart start_s 0 pwl(0 0 137n 0 137.05n {vdd} 147n {vdd} 147.05n 0)
-Rstart start_s cal_start 1k
-Vthr0 thr0 0 0
-Vthr1 thr1 0 0
-Vthr2 thr2_s 0 {vdd}
-Rthr2 thr2_s thr2 1k
-Vthr3 thr3 0 0
-Vthr4 thr4 0 0
+* calibration logic, threshold code 4
+.param cal=1
+.param thr_code=4
+.param trstn=30n
+.param tstart=137n
+.include cal_lines.inc
+.include cal_cosim.inc
 
 * detector pad, no charge
 Cdet pad 0 {cdet}
-
-* calibration logic
-.include cal_cosim.inc
-
-* logic outputs through their drive resistance
-Rtp0 cal_trimp0 trimp0 500
-Rtp1 cal_trimp1 trimp1 500
-Rtp2 cal_trimp2 trimp2 500
-Rtp3 cal_trimp3 trimp3 500
-Rtp4 cal_trimp4 trimp4 500
-Rtp5 cal_trimp5 trimp5 500
-Rtn0 cal_trimn0 trimn0 500
-Rtn1 cal_trimn1 trimn1 500
-Rtn2 cal_trimn2 trimn2 500
-Rtn3 cal_trimn3 trimn3 500
-Rtn4 cal_trimn4 trimn4 500
-Rtn5 cal_trimn5 trimn5 500
-Rc0 cal_code0 code0 500
-Rc1 cal_code1 code1 500
-Rc2 cal_code2 code2 500
-Rc3 cal_code3 code3 500
-Rc4 cal_code4 code4 500
 
 * the four blocks, wired as in the channel, each on its own ammeter
 XCSA pad amp_out vref rst ibias_csa vdd_csa 0 segcal_csa

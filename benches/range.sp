@@ -1,136 +1,118 @@
 Segcal trim range referred to the amplifier output
 
-.param span=60m
-.param ramp_step=1m
+.param zero_lsb=50u
+.param range_lsb=0.25m
 
-* supply and references
-Vsup vdd_s 0 pwl(0 0 20n {vdd})
+* supply and references from their operating point
+Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5
-Vlo vlo_s 0 pwl(0 0 20n 0.35)
+Vlo vlo_s 0 0.35
 Rlo vlo_s vlo 50
-Vhi vhi_s 0 pwl(0 0 20n 0.39)
+Vhi vhi_s 0 0.39
 Rhi vhi_s vhi 50
-
-* amplifier output stand-in, a ramp of one step a cycle across the span
-* The followers and the DAC settle for 180 ns after the supply. Decisions fall at 205 ns
-* and every 10 ns after, one ramp step apart.
-Vamp amp_s 0 pwl(0 0 20n {0.35-span} 200n {0.35-span} {200n+2*span/ramp_step*10n} {0.35+span})
-Ramp amp_s amp_out 1k
 
 * clock, 100 MHz, first rising edge at 25 ns
 Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
 Rclk clk_s clk 200
+Rcs clk search_clk 100
+
+* search reset and start
+* The start pulse covers the falling edge at 30 ns, where the searches launch.
+Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
+Vstart search_start 0 pwl(0 0 26n 0 26.05n {vdd} 36n {vdd} 36.05n 0)
+.include search.inc
+
+* amplifier output stand-ins, one for each channel, through 1 kOhm
+* Channel a searches 0.35 V +-6.4 mV at 50 uV. Channels b and c search 64 mV
+* above and below 0.35 V at 0.25 mV, where a full bank moves the trip.
+Bamp_a amp_s_a 0 v=0.35+{zero_lsb}*v(level_a)
+Bamp_b amp_s_b 0 v=0.35+{range_lsb}*(v(level_b)+128)
+Bamp_c amp_s_c 0 v=0.35+{range_lsb}*(v(level_c)-128)
+Ramp_a amp_s_a amp_a 1k
+Ramp_b amp_s_b amp_b 1k
+Ramp_c amp_s_c amp_c 1k
 
 * trim lines: empty, trim_p full, trim_n full
 Vzero zero 0 0
-Vone one_s 0 pwl(0 0 20n {vdd})
+Vone one_s 0 {vdd}
 Rone one_s one 500
 
+* threshold DAC at code 0, shared by the three follower pairs, whose gates are all its load
+XDAC zero zero zero zero zero vlo vhi dac_out vdd 0 segcal_dac
+
 * three channels from the amplifier output on, one for each code
-XDAC_zero zero zero zero zero zero vlo vhi dac_zero vdd 0 segcal_dac
-XSF_zero amp_out dac_zero sfp_zero sfn_zero ibias_zero vdd 0 segcal_follower
-XLATCH_zero sfp_zero sfn_zero clk zero zero zero zero zero zero zero zero zero zero zero zero hit_zero vdd 0 segcal_latch
-XCWP_zero sfp_zero 0 cparasitic c=8f
-XCWN_zero sfn_zero 0 cparasitic c=8f
-Chit_zero hit_zero 0 5f
-XDAC_p zero zero zero zero zero vlo vhi dac_p vdd 0 segcal_dac
-XSF_p amp_out dac_p sfp_p sfn_p ibias_p vdd 0 segcal_follower
-XLATCH_p sfp_p sfn_p clk one one one one one one zero zero zero zero zero zero hit_p vdd 0 segcal_latch
-XCWP_p sfp_p 0 cparasitic c=8f
-XCWN_p sfn_p 0 cparasitic c=8f
-Chit_p hit_p 0 5f
-XDAC_n zero zero zero zero zero vlo vhi dac_n vdd 0 segcal_dac
-XSF_n amp_out dac_n sfp_n sfn_n ibias_n vdd 0 segcal_follower
-XLATCH_n sfp_n sfn_n clk zero zero zero zero zero zero one one one one one one hit_n vdd 0 segcal_latch
-XCWP_n sfp_n 0 cparasitic c=8f
-XCWN_n sfn_n 0 cparasitic c=8f
-Chit_n hit_n 0 5f
+XSF_a amp_a dac_out sfp_a sfn_a ibias_a vdd 0 segcal_follower
+XLATCH_a sfp_a sfn_a clk zero zero zero zero zero zero zero zero zero zero zero zero hit_a vdd 0 segcal_latch
+XCWP_a sfp_a 0 cparasitic c=8f
+XCWN_a sfn_a 0 cparasitic c=8f
+Chit_a hit_a 0 5f
+XSF_b amp_b dac_out sfp_b sfn_b ibias_b vdd 0 segcal_follower
+XLATCH_b sfp_b sfn_b clk one one one one one one zero zero zero zero zero zero hit_b vdd 0 segcal_latch
+XCWP_b sfp_b 0 cparasitic c=8f
+XCWN_b sfn_b 0 cparasitic c=8f
+Chit_b hit_b 0 5f
+XSF_c amp_c dac_out sfp_c sfn_c ibias_c vdd 0 segcal_follower
+XLATCH_c sfp_c sfn_c clk zero zero zero zero zero zero one one one one one one hit_c vdd 0 segcal_latch
+XCWP_c sfp_c 0 cparasitic c=8f
+XCWN_c sfn_c 0 cparasitic c=8f
+Chit_c hit_c 0 5f
 
 * each follower pair on its own 5 uA
-Ib_zero vdd ibias_zero pwl(0 0 20n 5u)
-Ib_p vdd ibias_p pwl(0 0 20n 5u)
-Ib_n vdd ibias_n pwl(0 0 20n 5u)
+Ib_a vdd ibias_a 5u
+Ib_b vdd ibias_b 5u
+Ib_c vdd ibias_c 5u
 
-.tran 0.1n {210n+2*span/ramp_step*10n}
-.save v(amp_out) v(hit_zero) v(hit_p) v(hit_n)
+* constants for the control section, which sees no parameters
+Vk_zero k_zero 0 {zero_lsb}
+Vk_range k_range 0 {range_lsb}
+
+* A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
+.option reltol=1e-3
+
+.tran 0.1n 280n
+.save v(hit_a) v(hit_b) v(hit_c) v(level_a) v(level_b) v(level_c) v(busy_a) v(busy_b) v(busy_c) v(k_zero) v(k_range)
 
 .control
 run
+let last = length(time) - 1
 
-* first flagged decision of each channel
-* A decision taken at the rising edge t is read at t + 8 ns; the amplifier output at t
-* is the trip level. A channel is armed by its first low read and trips at its first high
-* read after that. A channel that is never armed began past its trip, and one that never
-* trips did not reach it; either leaves its trip unset and the figures below unprinted.
-let tend = time[length(time) - 1]
-let trip0 = 0
-let trip1 = 0
-let trip2 = 0
-let f0 = 0
-let f1 = 0
-let f2 = 0
-let k = 0
-let tedge = 205n
-while tedge + 8n lt tend
-  let tread = tedge + 8n
-  meas tran va find v(amp_out) at=$&tedge
-  meas tran h0 find v(hit_zero) at=$&tread
-  meas tran h1 find v(hit_p) at=$&tread
-  meas tran h2 find v(hit_n) at=$&tread
-  if f0 eq 0
-    if h0 lt 0.5
-      let f0 = 1
-    end
-  else
-    if f0 eq 1
-      if h0 gt 0.5
-        let trip0 = va
-        let f0 = 2
-      end
-    end
-  end
-  if f1 eq 0
-    if h1 lt 0.5
-      let f1 = 1
-    end
-  else
-    if f1 eq 1
-      if h1 gt 0.5
-        let trip1 = va
-        let f1 = 2
-      end
-    end
-  end
-  if f2 eq 0
-    if h2 lt 0.5
-      let f2 = 1
-    end
-  else
-    if f2 eq 1
-      if h2 gt 0.5
-        let trip2 = va
-        let f2 = 2
-      end
-    end
-  end
-  let k = k + 1
-  let tedge = 205n + 10n * k
-end
-if f0 * f1 * f2 eq 8
-  let offset0 = (trip0 - 0.35) * 1000
-  let range_p = (trip1 - trip0) * 1000
-  let range_n = (trip0 - trip2) * 1000
-  let least = range_p
-  if range_n lt range_p
-    let least = range_n
-  end
-  echo trip_zero_mv = $&offset0
-  echo range_p_mv = $&range_p
-  echo range_n_mv = $&range_n
-  echo range_mv = $&least
-else
-  echo a channel was not armed or did not trip: states zero $&f0, trim_p $&f1, trim_n $&f2
+* search results; each trip is one code above the last code that did not flag
+if v(busy_a)[last] + v(busy_b)[last] + v(busy_c)[last] gt 0.5
+  echo a search did not finish
   quit 1
 end
+let code_a = floor(v(level_a)[last] + 128.5)
+let code_b = floor(v(level_b)[last] + 128.5)
+let code_c = floor(v(level_c)[last] + 128.5)
+echo code_zero = $&code_a
+echo code_p = $&code_b
+echo code_n = $&code_c
+let clipped = 0
+if code_a eq 0 or code_a eq 255
+  let clipped = 1
+end
+if code_b eq 0 or code_b eq 255
+  let clipped = 1
+end
+if code_c eq 0 or code_c eq 255
+  let clipped = 1
+end
+if clipped eq 1
+  echo a trip lies outside the span of its search; no figures
+  quit 1
+end
+let trip0 = (code_a + 1 - 128) * v(k_zero)[0] * 1000
+let trip1 = (code_b + 1) * v(k_range)[0] * 1000
+let trip2 = (code_c + 1 - 256) * v(k_range)[0] * 1000
+let range_p = trip1 - trip0
+let range_n = trip0 - trip2
+let least = range_p
+if range_n lt range_p
+  let least = range_n
+end
+echo trip_zero_mv = $&trip0
+echo range_p_mv = $&range_p
+echo range_n_mv = $&range_n
+echo range_mv = $&least
 .endc
 .end

@@ -2,92 +2,78 @@ Segcal trimmed offset at the amplifier output
 
 .param cdet=200f
 .param cal=1
+.param untrimmed=0
 .param vlo_shift=0
-.param span=3m
-.param ramp_step=0.1m
+.param fine_lsb=50u
+.param coarse_lsb=0.5m
+.param ramp=0
+.param thr_code=0
+.param trstn=10n
 
-* supply ramp from zero
-Vsup vdd_s 0 pwl(0 0 20n {vdd})
-Rsup vdd_s vdd 0.5
+* timeline
+* The bench starts from its operating point. With untrimmed=1 the search runs
+* first at the coarse step with one more period a trial, 24 cycles in all.
+* Calibration launches at the falling edge inside its start pulse and ends
+* 70 ns later, and the fine search follows.
+.param tstart={25n+untrimmed*250n}
+.param tfine={tstart+90n}
+.param tstop={tfine+180n}
 
-* vref steps to the ramp's start after calibration, then rises one ramp step a cycle
-* Calibration ends near 220 ns. The ramp starts at 250 ns, so its decisions fall at 255 ns and every 10 ns after.
-Vref vref_s 0 pwl(0 0 20n 0.35 230n 0.35 231n {0.35-span} 250n {0.35-span} {250n+2*span/ramp_step*10n} {0.35+span})
+.include supply.inc
+.include cal_lines.inc
+.include trim_cosim.inc
+
+* search start, coarse then fine
+Vsearch search_start 0 pwl(0 0 26n 0 26.05n {untrimmed*vdd} 36n {untrimmed*vdd} 36.05n 0
++ {tfine} 0 {tfine+50p} {vdd} {tfine+10n} {vdd} {tfine+10.05n} 0)
+Vslow search_slow 0 pwl(0 {untrimmed*vdd} {tstart} {untrimmed*vdd} {tstart+50p} 0)
+Vscale scale 0 pwl(0 {coarse_lsb} {tstart} {coarse_lsb} {tstart+50p} {fine_lsb})
+
+* vref from the search code, code 128 at 0.35 V
+* The code counts only while the search runs, so calibration sees 0.35 V.
+Bref vref_s 0 v=0.35 + v(scale)*v(search_busy)
++ *(v(search0)+2*v(search1)+4*v(search2)+8*v(search3)+16*v(search4)+32*v(search5)+64*v(search6)+128*v(search7)-128)
 Rref vref_s vref 1k
-Vlo vlo_s 0 pwl(0 0 20n {0.35+vlo_shift})
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 pwl(0 0 20n {0.39+vlo_shift})
-Rhi vhi_s vhi 50
-Ibcsa vdd ibias_csa pwl(0 0 20n 5u)
-Ibsf vdd ibias_sf pwl(0 0 20n 5u)
 
-* clock, 100 MHz, first rising edge at 25 ns
-Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
-Rclk clk_s clk 200
-Rclk_cal clk cal_clk 100
+* constants for the control section, which sees no parameters
+Vk_fine k_fine 0 {fine_lsb}
+Vk_coarse k_coarse 0 {coarse_lsb}
+Vk_start k_start 0 {tstart}
+Vk_untrimmed k_untrimmed 0 {untrimmed}
 
 * amplifier held in reset throughout
-Vrst rst_s 0 pwl(0 0 20n {vdd})
+Vrst rst_s 0 {vdd}
 Rrst rst_s rst 1k
-
-* logic reset and start; cal=0 holds start low, so the banks stay empty
-* Start waits for the front end, whose 1 pF and 0.4 pF loads take about 70 ns to charge at power-up.
-Vrstn rstn_s 0 pwl(0 0 30n 0 30.05n {vdd})
-Rrstn rstn_s cal_rst_n 1k
-Vstart start_s 0 pwl(0 0 137n 0 137.05n {cal*vdd} 147n {cal*vdd} 147.05n 0)
-Rstart start_s cal_start 1k
-Vthr0 thr0 0 0
-Vthr1 thr1 0 0
-Vthr2 thr2 0 0
-Vthr3 thr3 0 0
-Vthr4 thr4 0 0
 
 * detector pad, no charge
 Cdet pad 0 {cdet}
-
-* calibration logic
-.include cal_cosim.inc
-
-* logic outputs through their drive resistance
-Rtp0 cal_trimp0 trimp0 500
-Rtp1 cal_trimp1 trimp1 500
-Rtp2 cal_trimp2 trimp2 500
-Rtp3 cal_trimp3 trimp3 500
-Rtp4 cal_trimp4 trimp4 500
-Rtp5 cal_trimp5 trimp5 500
-Rtn0 cal_trimn0 trimn0 500
-Rtn1 cal_trimn1 trimn1 500
-Rtn2 cal_trimn2 trimn2 500
-Rtn3 cal_trimn3 trimn3 500
-Rtn4 cal_trimn4 trimn4 500
-Rtn5 cal_trimn5 trimn5 500
-Rc0 cal_code0 code0 500
-Rc1 cal_code1 code1 500
-Rc2 cal_code2 code2 500
-Rc3 cal_code3 code3 500
-Rc4 cal_code4 code4 500
 
 * channel
 XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
 .include ../cells/segcal_channel.spice
 
-.tran 0.1n {260n+2*span/ramp_step*10n}
-.save v(hit) v(vref) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
+* A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
+.option reltol=1e-3
+
+.tran 0.1n {tstop}
+.save v(hit) v(vref) v(search_busy) v(k_fine) v(k_coarse) v(k_start) v(k_untrimmed)
++ v(search0) v(search1) v(search2) v(search3) v(search4) v(search5) v(search6) v(search7)
++ v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
 
 .control
 run
+let last = length(time) - 1
 
 * calibration result
-meas tran vref_cal find v(vref) at=200n
-let k = 0
 let code_p = 0
 let code_n = 0
 let weight = 1
+let k = 0
 while k lt 6
-  meas tran bp find v(trimp$&k) at=240n
-  meas tran bn find v(trimn$&k) at=240n
+  let bp = v(trimp$&k)[last]
+  let bn = v(trimn$&k)[last]
   if bp gt 0.5
     let code_p = code_p + weight
   end
@@ -100,29 +86,48 @@ end
 echo trim_p_code = $&code_p
 echo trim_n_code = $&code_n
 
-* first flagged decision of the ramp
-* A decision taken at edge t is read at t + 8 ns. With no flag in the ramp the figure is one step past its end.
-let tend = time[length(time) - 1]
-let k = 0
-let found = 0
-let offset = 0
-while found eq 0
-  let tedge = 255n + 10n * k
-  let tread = tedge + 8n
-  if tread gt tend
-    meas tran vlast find v(vref) at=$&tedge
-    let offset = (vlast - vref_cal) * 1000 + 0.1
-    let found = 1
-    echo no flag before the ramp ended
-  else
-    meas tran hk find v(hit) at=$&tread
-    if hk gt 0.5
-      meas tran vtrip find v(vref) at=$&tedge
-      let offset = (vtrip - vref_cal) * 1000
-      let found = 1
-    end
-  end
-  let k = k + 1
+* search results
+* A search ends on the largest code that did not flag, so the trip is one code above it.
+* The code holds after busy falls, so the coarse result is read as calibration starts.
+if v(search_busy)[last] gt 0.5
+  echo the fine search did not finish
+  quit 1
 end
+let fine = v(search0)[last] + 2*v(search1)[last] + 4*v(search2)[last] + 8*v(search3)[last] + 16*v(search4)[last] + 32*v(search5)[last] + 64*v(search6)[last] + 128*v(search7)[last]
+let fine = floor(fine + 0.5)
+echo trip_code = $&fine
+if fine eq 255
+  echo no flag up to the top of the span
+end
+if fine eq 0
+  echo the trip lies at or below the bottom of the span
+end
+let offset = (fine + 1 - 128) * v(k_fine)[0] * 1000
 echo offset_mv = $&offset
+if v(k_untrimmed)[0] gt 0.5
+  let tread = v(k_start)[0]
+  let coarse = 0
+  let weight = 1
+  let k = 0
+  while k lt 8
+    meas tran bit find v(search$&k) at=$&tread
+    let coarse = coarse + weight * (bit gt 0.5)
+    let weight = weight * 2
+    let k = k + 1
+  end
+  meas tran busy_coarse find v(search_busy) at=$&tread
+  if busy_coarse gt 0.5
+    echo the coarse search did not finish
+    quit 1
+  end
+  if coarse eq 255
+    echo no untrimmed flag up to the top of the coarse span
+  end
+  if coarse eq 0
+    echo the untrimmed trip lies at or below the bottom of the coarse span
+  end
+  let untrimmed_mv = (coarse + 1 - 128) * v(k_coarse)[0] * 1000
+  echo offset_untrimmed_mv = $&untrimmed_mv
+end
 .endc
+.end

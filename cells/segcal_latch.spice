@@ -20,8 +20,8 @@ XM5 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XM6 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM5
 
 * precharge during clk low
-XM7 p clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges C0 and a full bank, 0.3 pF, well inside the 5 ns half period
-XM8 n clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
+XM7 p clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ settles C0 and a full bank, 0.3 pF, to vdd by the next edge at ss; at 1 um a residue that followed the last decision was left
+XM8 n clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM7
 XM9 outp clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outputs carry only gates, 1 um suffices
 XM10 outn clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM9
 
@@ -301,13 +301,5 @@ XMNB1 hitb setn xb vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 XMNB2 xb hit vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as above
 XMPB1 hitb setn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ parallel pull-up
 XMPB2 hitb hit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ parallel pull-up
-
-* estimated wire loads on the long nets
-XCWP p vss cparasitic c=5f $ pair drain to C0 and the bank, about 30 um
-XCWN n vss cparasitic c=5f $ routed alike, mirror image
-XCWOP outp vss cparasitic c=3f $ cross-coupled pair wiring
-XCWON outn vss cparasitic c=3f $ as outp
-XCWCK clkd vss cparasitic c=5f $ clock to tail and precharge gates
-XCWCB clkb vss cparasitic c=8f $ clock to the twelve bank NANDs across both banks
 
 .ends segcal_latch

@@ -6,10 +6,12 @@ NGSPICE ?= ngspice
 
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/segcal_cal_cosim.vvp
+TRIM_VVP := $(COSIM_DIR)/trim_cosim.vvp
+SEARCH_VVP := $(COSIM_DIR)/search_cosim.vvp
 CAL_RTL := rtl/segcal_cal.sv
 CAL_FLAGS := -g2012 -Wall
 
-.PHONY: cosim logic reset-test cosim-smoke icarus-tools
+.PHONY: cosim logic reset-test cosim-smoke search-test icarus-tools
 
 # Stop early when Icarus is missing
 icarus-tools:
@@ -21,6 +23,9 @@ cosim: icarus-tools
 	@mkdir -p $(COSIM_DIR)
 	@echo "compiling $(COSIM_VVP)"
 	$(IVERILOG) $(CAL_FLAGS) -s segcal_cal_cosim -o $(COSIM_VVP) $(CAL_RTL) rtl/segcal_cal_cosim.sv
+	@echo "compiling $(TRIM_VVP) and $(SEARCH_VVP)"
+	$(IVERILOG) $(CAL_FLAGS) -s trim_cosim -o $(TRIM_VVP) $(CAL_RTL) rtl/segcal_cal_cosim.sv benches/trip_search.sv benches/trim_cosim.sv
+	$(IVERILOG) $(CAL_FLAGS) -s search_cosim -o $(SEARCH_VVP) benches/trip_search.sv benches/search_cosim.sv
 
 # Compile and run one Icarus bench
 define run-cal-bench
@@ -37,6 +42,13 @@ logic: icarus-tools
 
 reset-test: icarus-tools
 	$(call run-cal-bench,segcal_cal_reset_tb)
+
+# Run the bench trip search against a stand-in chain with known trips
+search-test: icarus-tools
+	@mkdir -p $(COSIM_DIR)
+	@echo "running tb/trip_search_tb.sv"
+	$(IVERILOG) $(CAL_FLAGS) -s trip_search_tb -o $(COSIM_DIR)/trip_search_tb.vvp benches/trip_search.sv tb/trip_search_tb.sv
+	$(VVP) -n $(COSIM_DIR)/trip_search_tb.vvp
 
 # Run the d_cosim smoke deck in plain ngspice
 # The deck and its fragment are copied with $ROOT filled in, as signoff does.

@@ -4,11 +4,11 @@ corner = "tt"
 
 [[run]]
 name = "reference"
-at = {cal = "0", vlo_shift = "0", span = "6m"}
+at = {cal = "0", vlo_shift = "0"}
 
 [[run]]
 name = "moved"
-at = {cal = "0", vlo_shift = "3m", span = "6m"}
+at = {cal = "0", vlo_shift = "3m"}
 
 [expect]
 offset_shift_mv = 3.0
