@@ -50,9 +50,9 @@ while k lt 9
   alterparam vin = $&middle
   reset
   tran 0.1n 13n
-  let level = -1
+  let level = -10
   meas tran level find v(hit) at=13n
-  if level lt 0
+  if level lt -5
     echo the decision at vin = $&middle could not be read
     quit 1
   end
@@ -93,9 +93,9 @@ let previous = -1
 let k = 0
 while k lt decisions
   let tread = 13n + 10n * k
-  let level = -1
+  let level = -10
   meas tran level find v(hit) at=$&tread
-  if level lt 0
+  if level lt -5
     echo decision $&k could not be read
     quit 1
   end

@@ -10,7 +10,7 @@ XMC2P clkd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * tail and input pair
 XMT tail clkd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long tail limits the start current so the pair stays near weak inversion, I/gm under 50 mV
-XM1 p inp tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide at that current for weak inversion; 10 um2 of gate for matching
+XM1 p inp tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide at that current for weak inversion; only 1.3 um2 of gate, so its mismatch is left to the trim
 XM2 n inn tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XM1
 
 * cross-coupled pair
@@ -26,8 +26,8 @@ XM9 outp clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XM10 outn clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM9
 
 * fixed node capacitance C0
-XC0P p vss cap_cmim w=10.8u l=10.8u $ 177 fF; with the pair's I/gm sets the step, (Cu/C0)(I/gm), under 0.9 mV
-XC0N n vss cap_cmim w=10.8u l=10.8u $ matches XC0P
+XC0P p vss cap_cmim w=9.7u l=9.7u $ about 145 fF; with the 44 fF of drawn wiring on p it sets the step, (Cu/C0)(I/gm), near 0.6 mV at ss and the range over 30 mV
+XC0N n vss cap_cmim w=9.7u l=9.7u $ matches XC0P
 
 * trim bank on node p (inp side), bit k has 2^k units
 * Each unit hangs from the node by its top plate and is switched at its bottom plate. A bit

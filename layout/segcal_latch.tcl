@@ -239,14 +239,16 @@ foreach side {-1 1} {
 
 set top1 [expr {$ycore - 3.9}]
 set top2 [expr {$ycore - 9.7}]
-track quad p_top [expr {$ycore - 1.0}]
+# The nets that cross the axis lie on both sides of the pair that does not, so
+# that each input meets the far internal node exactly as its mirror does.
+track quad inp_top [expr {$ycore - 1.0}]
+track quad p_top [expr {$ycore - 1.6}]
 track quad n_top [expr {$ycore - 1.6}]
-track quad inp_top [expr {$ycore - 2.2}]
-track quad inn_top [expr {$ycore - 2.8}]
-track quad p_bot [expr {$ycore - 15.8}]
-track quad n_bot [expr {$ycore - 16.4}]
-track quad inp_bot [expr {$ycore - 17.0}]
-track quad inn_bot [expr {$ycore - 17.6}]
+track quad inn_top [expr {$ycore - 2.2}]
+track quad n_bot [expr {$ycore - 15.8}]
+track quad inp_bot [expr {$ycore - 16.4}]
+track quad inn_bot [expr {$ycore - 16.4}]
+track quad p_bot [expr {$ycore - 17.0}]
 
 # rows A B / B A; the drain is the outer strip, the tail the inner one
 foreach {row e d} [list 1 [expr {$top1 - 5.0}] 1 2 $top2 -1] {
@@ -282,6 +284,13 @@ foreach {net x} {inp 3.6 inn -3.6 p -5.0 n 5.0} {
     reach quad ${net}_bot $x $lo
     reach quad ${net}_top $x $hi
 }
+
+# The inp riser crosses n at both ends, so the inn riser runs on past p at both
+# ends. Two stubs do the same for the inn gate and the n drain of the quad, which
+# reach nearer tracks than their mirrors and would otherwise run shorter beside them.
+vline m2 -3.6 [expr {$T(quad,p_bot,y) - 0.25}] [expr {$T(quad,inp_top,y) + 0.25}]
+vline m2 [stripx q1r 1] $T(quad,inn_top,y) [expr {$T(quad,inp_top,y) + 0.18}]
+vline m2 [stripx q2l 0] $T(quad,n_bot,y) [expr {$T(quad,p_bot,y) - 0.18}]
 pin inp m2 3.6 [expr {$ycore - 9.3}]
 pin inn m2 -3.6 [expr {$ycore - 9.3}]
 
@@ -294,15 +303,24 @@ via 1 0 $ytail
 vline m2 0 [stripvia tail 1] $ytail
 rail tail 0 $yquad
 rail tail 2 $yquad
-lassign [gatevia tail 2] xg yg
-stack 2 4 $xg $yg
 
-# Core row: clock buffer on the axis, StrongARM, output buffers, SR latch
+# Gate contacts at both ends, joined in Metal3 below the device and so away from
+# p_bot, the track that lies nearer the tail than its mirror n_bot.
+set yg [expr {$yquad + 1.0}]
+foreach g {0 2} {
+    lassign [gatevia tail $g] xg ygate
+    vline m2 $xg $yg $ygate
+    via 2 $xg $yg
+}
+hline m3 $yg [expr {-$xg - 0.25}] [expr {$xg + 0.25}]
+via 3 0 $yg
+
+# Core row: StrongARM, output buffers and SR latch, clock buffer in two halves at the ends
 
 set en [expr {$ycore + 0.8}]
 set ep [expr {$yvdd - 0.8}]
 set k 0
-foreach nets {clk clkb clkd {p n} outp outn {bufap bufan} {setp setn} hit hitb} {
+foreach nets {clk clkb clkd {p n} {outp outn} {outnr outpr} {bufap bufan} {setp setn} {hit hitb} {hitbr hitr}} {
     foreach net $nets {track core $net [expr {$en + 3.0 + 0.6 * $k}]}
     incr k
 }
@@ -318,11 +336,29 @@ proc inverter {row tag xc s wn wp nf in out} {
     }
 }
 
-inverter core mc1 -0.8 1 1 2 1 clk clkb
-inverter core mc2 0.8 1 1 2 2 clkb clkd
-pin clk m2 [stripx mc1n 0] [expr {$en + 1.8}]
+# Swap two mirror nets between a low and a high track at the axis. Net a runs
+# low on the left and high on the right, net b the reverse. No mirror route can
+# cross itself, so the Metal5 bridge of net a, 1.8 um long, is the one place in
+# the row where the sides differ. It is kept away from every clock line.
+proc crossover {row a ar b br} {
+    global T
+    set lo $T($row,$a,y)
+    set hi $T($row,$ar,y)
+    foreach net [list $a $b] x {-0.4 0.4} {
+        via 3 $x $lo
+        lappend T($row,$net,xs) $x
+        vline m4 $x [expr {$lo - 0.25}] [expr {$hi + 0.25}] 0.3
+    }
+    via 4 -0.4 $hi
+    hline m5 $hi -0.4 1.4
+    stack 3 5 1.4 $hi
+    lappend T($row,$ar,xs) 1.4
+    via 3 0.4 $hi
+    lappend T($row,$br,xs) 0.4
+}
 
-foreach {s own other hitnet hitother} {-1 p n hit hitb 1 n p hitb hit} {
+set xclkb 13.6
+foreach {s own other hitnet hitother} {-1 p n hit hitbr 1 n p hitb hitr} {
     set bufnet bufa$own
     set setnet set$own
 
@@ -336,8 +372,8 @@ foreach {s own other hitnet hitother} {-1 p n hit hitb 1 n p hitb hit} {
     rail x5$own 0 $yvdd
     rail x5$own 2 $yvdd
     term core out$own x5$own 1
-    gate core out$other x3$own -1
-    gate core out$other x5$own -1
+    gate core out${other}r x3$own -1
+    gate core out${other}r x5$own -1
 
     # precharge of the output and of the internal node
     foreach {xa net w nf} [list 4.3 out$own 1 1 5.9 $own 2 2] {
@@ -370,7 +406,15 @@ foreach {s own other hitnet hitother} {-1 p n hit hitb 1 n p hitb hit} {
     gate core $hitother na2$own 0
     gate core $hitother pa2$own 0
     hline m1 $D(na1$own,sy) [stripx na1$own 1] [stripx na2$own 0] 0.16
+
+    # half of each clock inverter
+    inverter core mc1$own [expr {$s * 12.9}] $s 0.5 1 1 clk clkb
+    inverter core mc2$own [expr {$s * 14.3}] $s 1 2 1 clkb clkd
+    drop core clkb [expr {$s * $xclkb}]
 }
+crossover core outp outpr outn outnr
+crossover core hit hitr hitb hitbr
+pin clk m3 -6.5 $T(core,clk,y)
 
 # nets that leave the row in Metal4
 drop core p -5.0
@@ -378,21 +422,25 @@ drop core n 5.0
 foreach x {-5.0 5.0} net {p n} {
     stack 2 4 $x $T(quad,${net}_top,y)
 }
-drop core clkd $xg
-vline m4 $xg [expr {$yg - 0.25}] [expr {$T(core,clkd,y) + 0.25}] 0.3
-drop core clkb -0.6
+drop core clkd 0
+vline m4 0 [expr {$yg - 0.25}] [expr {$T(core,clkd,y) + 0.25}] 0.3
 
 # Bank drivers: one slice a bit on each side, mirrored about the axis
 
 set eps [expr {$yvdd + 0.8}]
 set ens [expr {$yslice - 0.8}]
+# The bottom-plate track f keeps a free track on each side. Its load to fixed
+# nets stays on the plate when the bit is off and shrinks the bit's step.
 set k 0
-foreach net {pre f trim trimb clkb on} {
-    track slice $net [expr {$eps + 2.25 + 0.6 * $k}]
+foreach net {pre clkb trim trimb on - f} {
+    if {$net ne "-"} {track slice $net [expr {$eps + 2.25 + 0.6 * $k}]}
     incr k
 }
-vline m4 -0.6 [expr {$T(core,clkb,y) - 0.25}] [expr {$T(slice,clkb,y) + 0.25}] 0.3
-drop slice clkb -0.6
+foreach s {-1 1} {
+    set x [expr {$s * $xclkb}]
+    vline m4 $x [expr {$T(core,clkb,y) - 0.25}] [expr {$T(slice,clkb,y) + 0.25}] 0.3
+    drop slice clkb $x
+}
 
 # Metal4 lines of the array, which slices must keep clear of
 set pitch 3.3
@@ -413,16 +461,24 @@ proc bitof {c r} {
     return tap
 }
 
-proc lineoffset {bit} {
-    if {$bit == 4 || $bit == 5} {return -0.8}
-    return 0.8
+# Bit lines run under the bottom plates, which screen them from the top-plate
+# straps. In column 0 the bit 0 line keeps to the outer edge, away from the bit 4
+# line. A floating plate that couples to a grounded one weighs more, so every
+# femtofarad between the bit 0 and bit 4 lines adds to the bit 0 step.
+proc lineoffset {bit c} {
+    if {$c == 0 && $bit == 0} {return 0.92}
+    if {$bit == 4 || $bit == 5} {return -0.35}
+    return 0.35
 }
+set tapriser [expr {$inner - 1.2}]
 
 set busy {}
 foreach s {-1 1} {
-    lappend busy [expr {$s * $inner}] [expr {$s * 1.7}]
+    lappend busy [expr {$s * $inner}] [expr {$s * $tapriser}] [expr {$s * 1.7}] [expr {$s * $xclkb}]
     for {set c 0} {$c < 8} {incr c} {
-        lappend busy [expr {[slotx $s $c] - 0.8 * $s}] [expr {[slotx $s $c] + 0.8 * $s}]
+        foreach bit {0 1 2 3 4 5} {
+            lappend busy [expr {[slotx $s $c] + $s * [lineoffset $bit $c]}]
+        }
     }
 }
 
@@ -435,7 +491,7 @@ proc clear {x} {
 set sliceends {}
 foreach s {-1 1} side {p n} {
     set x0 1.4
-    for {set bit 0} {$bit < 6} {incr bit} {
+    foreach bit {5 4 3 2 1 0} {
         set ws [lindex {0.15 0.3 0.6 1.2 1.2 1.2} $bit]
         set nfs [lindex {1 1 1 1 2 4} $bit]
         set tag $side$bit
@@ -537,7 +593,9 @@ proc sloty {r} {
 }
 
 set unit [devcell cap_cmim w 1.15 l 1.15 cap_surround 0 doports 0]
-set big [devcell cap_cmim w 10.8 l 10.8 doports 0]
+set c0side 9.7
+set c0half [expr {$c0side / 2.0}]
+set big [devcell cap_cmim w $c0side l $c0side doports 0]
 
 foreach s {-1 1} side {p n} node {p n} {
     # ring
@@ -570,8 +628,8 @@ foreach s {-1 1} side {p n} node {p n} {
     set xc0 [expr {($inner + $pitch * 1.5) * $s}]
     set yc0 [expr {[sloty 7.5]}]
     place $big c0$side $xc0 $yc0
-    rect m5 $xl [expr {$yc0 - 2.0}] [expr {$xc0 - $s * 5.9}] [expr {$yc0 + 2.0}]
-    rect m5 [expr {$xc0 - 2.0}] [expr {$yc0 + 5.9}] [expr {$xc0 + 2.0}] $yt
+    rect m5 $xl [expr {$yc0 - 2.0}] [expr {$xc0 - $s * ($c0half + 0.5)}] [expr {$yc0 + 2.0}]
+    rect m5 [expr {$xc0 - 2.0}] [expr {$yc0 + $c0half + 0.5}] [expr {$xc0 + 2.0}] $yt
 
     # units and their bottom-plate lines
     for {set c 0} {$c < 8} {incr c} {
@@ -581,31 +639,44 @@ foreach s {-1 1} side {p n} node {p n} {
             set y [sloty $r]
             if {$bit eq "c0"} {continue}
             if {$bit eq "tap"} {
-                centred m5 $x $y 2.35 2.35
-                centred via5 $x [expr {$y + 0.3}] 0.62 0.62
-                via 4 $x [expr {$y - 0.6}]
+                set xt [expr {$s * $tapriser}]
+                set xw [expr {$x - $s * 0.15}]
+                via 4 $xt $y
+                hline m5 $y $xt $xw
+                centred via5 $xw $y 0.62 0.62
                 continue
             }
             place $unit u$side${c}_$r $x $y
-            set xv [expr {$x + $s * [lineoffset $bit]}]
+            set xv [expr {$x + $s * [lineoffset $bit $c]}]
             via 4 $xv $y
             set key $bit,$xv
             if {![info exists top_of($side,$key)] || $y > $top_of($side,$key)} {set top_of($side,$key) $y}
         }
     }
 
-    # top plate sheet
-    rect m6 [expr {[slotx $s 0] - $s * 0.82}] [expr {[sloty 0] - 0.82}] [expr {[slotx $s 7] + $s * 0.82}] [expr {[sloty 9] + 0.82}]
+    # Top plates: a TopMetal1 strap on each row, joined by a bar over column 4 and
+    # through C0. The bar lies over bits 5 and 3, where its share of their lines
+    # is smallest. C0's plate sits a quarter pitch off the rows, so only the
+    # straps of rows 7 and 8 enter it. A strap that overlapped its edge by less
+    # than a row would leave a sliver under TM1.a.
+    set xa [expr {[slotx $s 0] - $s * 0.82}]
+    set xb [expr {[slotx $s 7] + $s * 0.82}]
+    for {set r 0} {$r < 10} {incr r} {
+        if {$r == 6 || $r == 9} {set xa [expr {[slotx $s 4] - $s * 0.82}]}
+        if {$r == 7 || $r == 8} {set xa [expr {$xc0 + $s * ($c0half - 0.9)}]}
+        hline m6 [sloty $r] $xa $xb 1.64
+    }
+    vline m6 [slotx $s 4] [expr {[sloty 0] - 0.82}] [expr {[sloty 9] + 0.82}] 1.64
 
     # bit tracks under the array, and the lines and risers that meet them
     for {set bit 0} {$bit < 6} {incr bit} {
-        track bits $side$bit [expr {$ybits + 0.6 * $bit}]
+        track bits $side$bit [expr {$ybits + 0.6 * ($bit == 0 ? 0 : $bit + 1)}]
     }
     foreach key [array names top_of $side,*] {
         lassign [split [lindex [split $key ,] 1] ,] bit
         set xv [lindex [split $key ,] 2]
         set ty [drop bits $side$bit $xv]
-        vline m4 $xv [expr {$ty - 0.25}] [expr {$top_of($key) + 0.25}] 0.3
+        vline m4 $xv [expr {$ty - 0.25}] [expr {$top_of($key) + 0.25}] 0.2
     }
     for {set bit 0} {$bit < 6} {incr bit} {
         set xf $riser($side$bit)
@@ -613,8 +684,12 @@ foreach s {-1 1} side {p n} node {p n} {
         vline m4 $xf [expr {$T(slice,f$side$bit,y) - 0.25}] [expr {$ty + 0.25}] 0.3
     }
 
-    # internal node up to its tap slot
-    vline m4 [expr {$s * $inner}] [expr {$T(quad,${node}_top,y) - 0.25}] [expr {[sloty 0] - 0.35}] 0.3
+    # internal node up to its tap slot, stepping inwards over the slices' vss rail
+    set xt [expr {$s * $tapriser}]
+    set yjog $yslice
+    vline m4 [expr {$s * $inner}] [expr {$T(quad,${node}_top,y) - 0.25}] [expr {$yjog + 0.15}] 0.3
+    hline m4 $yjog [expr {$s * ($inner + 0.15)}] [expr {$xt - $s * 0.15}] 0.3
+    vline m4 $xt [expr {$yjog - 0.15}] [expr {[sloty 0] + 0.25}] 0.3
 
     # ring to vss
     set xv [expr {$s * 1.7}]

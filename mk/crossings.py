@@ -11,9 +11,7 @@ CONFIG = Path("mk/crossings.toml")
 LIMIT_FILES = [Path("signoff/segcal.limits.toml"), Path("signoff/segcal.toml")]
 
 # Figures to print: bench, figure, and the row of the sign-off configuration that holds it
-# The latch bench has no row. Its step is held to the 0.9 mV that the drawn latch must meet,
-# and its range to the bound of trim_range, a row at amp_out. The follower gain is below
-# one, so that bound is the stricter one at the latch input. Neither takes its row's sweep.
+# The latch bench has no row. Its step is held to the 0.9 mV that the drawn latch must meet.
 FIGURES = [
     ("gain", "gain_mv_per_fc", "gain"),
     ("loop", "phase_margin_deg", "phase_margin"),
@@ -128,12 +126,6 @@ def main(logs):
                 if bound not in rows:
                     fail(f"row {bound} is not in {', '.join(map(str, LIMIT_FILES))}")
                 label, bound = bound, rows[bound]
-            elif bound and "bound_of" in bound:
-                row = rows.get(bound["bound_of"])
-                if row is None:
-                    fail(f"row {bound['bound_of']} is not in {', '.join(map(str, LIMIT_FILES))}")
-                label = bound["name"]
-                bound = {key: row[key] for key in ("min", "max", "unit") if key in row}
             else:
                 label = bound["name"] if bound else ""
             judged = [tuple(sorted(params.items())) for params in sweeps(bound, corner)]

@@ -1,0 +1,30 @@
+# Bench cost: trip searches and a looser tolerance
+
+**Seen.** The whole of `.ci/run` took about 15,000 CPU s on the schematic, more than a 2-core CI machine can finish in its 120 minutes. The offset row alone was 80 runs of the trim deck at 118 CPU s each. The trim, range and latch decks found their trip points with slow ramps (60 cycles of 0.1 mV, 120 cycles of 1 mV, and 80 cycles of 25 uV to 1 mV), and the latency deck ran its whole record twice.
+
+**Cause.** Time points, not the `.tran` step, set the cost (about 0.14 CPU s for each simulated ns of the whole channel), and most of each ramp lies far from the trip.
+
+**Fix.** The trim, range and latch decks now find each trip by successive approximation. A bench block, `benches/trip_search.sv`, runs in Icarus through d_cosim beside the calibration logic (trim) or as three searches (range, latch). It sets an 8-bit code, which a behavioural source in the bench turns into vref (trim), the amplifier-output stand-in (range) or the latch's differential input (latch). Each trial is held for two periods (trim) or three (range, latch, and the coarse untrimmed search of `make mc`), and only the decision of its last rising edge counts. Its own testbench (`make search-test`) checks known trips on both sides of the middle, at both ends of the span, and against a chain that lags by one or two periods. The decks start from their operating point, except the channel and power decks, which show power-up. The latency deck bisects the pulse phase, as the note "Latency bench did not reach the worst clock phase" describes, and its fixed phases run only with `phases=1` (`make corners`). The test cases of the channel bench run at 200 fF alone.
+
+The trim, range and latch decks also set `reltol=1e-3`, which halves their cost. Every figure that a row or a test case reads stayed the same to its printed resolution, at 1e-3 and at 1e-4 side by side. These runs were made on 2026-12-23 with the schematic latch; the 1e-4 runs are the same run folders rerun by hand without the deck's `.option` line.
+
+| Deck, point | Figure | reltol 1e-4 | reltol 1e-3 |
+|---|---|---|---|
+| trim, tt | trip code, offset_mv | 119, -0.4 | 119, -0.4 |
+| trim, ss 85 C, seeds 1 to 4 | trip code | 133, 114, 125, 120 | 133, 114, 125, 120 |
+| trim, ss 85 C, seeds 1 to 4 | trim_p / trim_n codes | 0/19, 3/0, 5/0, 0/0 | 0/19, 3/0, 5/0, 0/0 |
+| trim known answer, tt, cal=0 | offset_mv at vlo_shift 0 and 3 mV | -0.4, 2.6 | -0.4, 2.6 |
+| range, ss 0 C | codes zero, p, n | 132, 144, 119 | 132, 144, 119 |
+| range, ss 0 C | range_mv | 34.25 | 34.25 |
+| latch, tt | codes a, b, c | 127, 147, 108 | 127, 147, 108 |
+| latch, tt | step_mv | 0.8 | 0.8 |
+| latch, tt | delay_ns, power_uw | 2.02, 84.8 | 2.00, 84.6 |
+
+The latch deck prints its delay to 0.1 ns and its power to 1 uW, the resolution at which both tolerances agree.
+
+| Deck | Runs at one corner in `signoff run` | CPU s a run, tt, before | CPU s a run, after |
+|---|---|---|---|
+| trim (schematic, ss 85 C) | 40 seeds at each of 2 temperatures (ss only) | 118 | 32 |
+| range (ss) | 2 (ss only) | 508 | 76 |
+| latch (tt) | 1 (the latch configuration: 2 temperatures at 3 corners) | 306 | 40 |
+| latency (tt, 200 fF) | 2 | 218 | 153 |
