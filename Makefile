@@ -30,17 +30,22 @@ tools: icarus-tools
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "error: $(SIGNOFF) not found; the sign-off command must be installed" >&2; exit 1; }
 
 # Run the whole channel and every bench at the typical corner, without mismatch
-typ: tools cosim
-	@echo "running $(BENCHES) at tt without mismatch, $(JOBS) at a time, in build/typ"
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typ
+# Four benches run at a time, two runs each, and each prints its figures as it ends.
+typ: tools all
+	@echo "running $(BENCHES) at tt without mismatch, in build/typ"
+	@$(MAKE) --no-print-directory -j 4 $(addprefix typ-,$(BENCHES))
+
+typ-%:
+	@echo "running $* at tt"
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 2 --out build/typ/$*
 
 # Run every bench at slow, typical and fast, the latency bench with its fixed phases too
-corners: tools cosim
+corners: tools all
 	@echo "running $(BENCHES) at tt, ss and ff without mismatch, in build/corners"
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt,ss,ff --samples 0 --at phases=1 -j $(JOBS) --out build/corners
 
 # Offset of each seed before and after trim, with the trim range at the same corner
-mc: tools cosim
+mc: tools all
 	@echo "running the trim bench for $(SEEDS) seeds at $(CORNER), $(VDD) V, $(TEMP) C, in build/mc"
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at untrimmed=1 --samples $(SEEDS) -j $(JOBS) --out build/mc/trim
 	@echo "running the range bench at $(CORNER), $(VDD) V, $(TEMP) C"
@@ -48,11 +53,12 @@ mc: tools cosim
 	$(PYTHON) mk/mc_table.py build/mc
 
 # Sign off, whole
-signoff: tools cosim
+signoff: tools all
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/latch.toml -j $(JOBS)
 
 # Run the project's own tests
-test: tools cosim
+test: tools all
 	$(PYTHON) -m pytest -v tests
 
 # Print what is not met or not built yet

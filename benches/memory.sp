@@ -27,6 +27,11 @@ XCWP sfp 0 cparasitic c=8f
 XCWN sfn 0 cparasitic c=8f
 Chit hit 0 5f
 
+* output latch set low from the operating point
+* Left to itself, the drawn latch's SR latch can sit halfway until the first decision, and
+* a decision taken from there is not one that the clocked channel ever makes.
+.ic v(hit)=0
+
 .save v(hit)
 
 .control
@@ -36,22 +41,23 @@ let vsupply = @vdd[dc]
 let high = 0.8 * vsupply
 let low = 0.2 * vsupply
 
-* find the trip by bisection on the first decision
-* Each try starts from the operating point, where the latch is fully precharged and the
-* followers are at rest, so its single decision carries no memory. The decision taken at
-* 5 ns is read at 13 ns.
+* find the trip by bisection on the sixth decision of each try
+* Each try starts from the operating point and clocks six decisions at its input, so that
+* the followers carry the steady kickback of a running clock, which moves the trip of the
+* drawn latch by about 0.1 mV from its trip at rest. The decision taken at 55 ns is read
+* at 63 ns.
 let lower = -4m
 let upper = 4m
 let flagged_once = 0
 let missed_once = 0
 let k = 0
-while k lt 9
+while k lt 8
   let middle = (lower + upper) / 2
   alterparam vin = $&middle
   reset
-  tran 0.1n 13n
+  tran 0.1n 63n
   let level = -10
-  meas tran level find v(hit) at=13n
+  meas tran level find v(hit) at=63n
   if level lt -5
     echo the decision at vin = $&middle could not be read
     quit 1

@@ -67,3 +67,63 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
      - serious
      - When two accepted searches differ by one step, the code of larger magnitude is loaded, which keeps the residue within one step. A hit on the last decision joins the calibration cases.
      - not built yet: listed with finding 8 under ``repeated_search`` in ``signoff/pending``
+
+Review of the first landing
+---------------------------
+
+The first landing, with the whole channel on the schematic, was read again and CI was rerun on a clean clone. The worst offset seed was rerun with its inner nodes saved. The findings L1 to L7 come from that reading, and the rows after them from the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``.ci/run`` cost about 15,000 CPU s, of which the 80 offset runs took 9,400. A 2-core CI machine cannot finish that in 120 minutes.
+     - serious
+     - The trim, range and latch decks find their trips by successive approximation through d_cosim, start from their operating point, and run at ``reltol=1e-3``, which left every figure that a row or case reads unchanged side by side with 1e-4. The latency deck bisects the pulse phase instead of running its record twice, and its fixed phases run only in ``make corners``. The channel test cases run at 200 fF alone.
+     - ``.ci/run`` prints the CPU seconds of the build, the tests, each configuration and the total; the note "Bench cost: trip searches and a looser tolerance"
+   * - L2
+     - Decision memory: at ss, 85 C, seed 10 the hit toggled 1, 0, 1, 0 over 0.6 mV of the measuring ramp, and each bank's residues spread over 1.2 to 1.3 mV against a 0.71 mV step.
+     - serious
+     - The case held without mismatch. The 1 um precharge devices XM7 and XM8 left p and n 13 to 18 mV short of vdd at the next edge, and the last winner 2 mV ahead, with a matching trace in the followers. They are 4 um wide now.
+     - row ``latch_memory`` on the memory bench (16 decisions 0.1 mV past the trip, none may differ from the one before, ss at 0 and 85 C); the offset row; the note "Latch decisions that remembered the one before"
+   * - L3
+     - No channel run trimmed anything, because the schematic corners carry no mismatch and calibration ended at code 0.
+     - serious
+     - The channel bench takes ``vlo_shift``. Rows ``channel_trim_hit`` and ``channel_trim_quiet`` run it at ss with vlo 17 mV above vref, about half the trim range.
+     - rows ``channel_trim_hit`` and ``channel_trim_quiet``
+   * - L4
+     - The noise and loop benches loaded the followers with 10 fF stand-ins instead of the latch.
+     - minor
+     - The DC benches (gain, loop, noise, linearity) share ``benches/front_dc.inc``, which loads the followers with the latch, its clock low and its banks empty.
+     - noise, loop, gain and linearity benches
+   * - L5
+     - The input pair's comment claimed 10 um2 of gate, where W times L is 1.3 um2.
+     - minor
+     - The comment is corrected. The precharge, C0 and bank comments were rewritten with the devices that changed.
+     - reading of ``cells/segcal_latch.spice``
+   * - L6
+     - ``make typ`` ran the offset row's 80 mismatch runs at tt, 5,600 CPU s in 13 minutes on 8 cores without finishing, and printed nothing on the way.
+     - serious
+     - ``make typ`` runs every bench once at tt with ``--samples 0`` and says what it runs. The samples belong to ``make mc``.
+     - the README's run time of ``make typ``
+   * - L7
+     - A plain ``make`` only checked for Icarus, because ``mk/cosim.mk`` was included ahead of ``all``.
+     - minor
+     - The Makefile names ``all`` as its default goal, and ``all`` builds the d_cosim logic and the drawn latch.
+     - ``make`` on a clean clone, which ``.ci/run`` calls
+   * - L8
+     - The latency bench placed two pulses from a crossing time measured once, but the crossing moves with the clock phase by the latch's kickback, so both were flagged at the edge they were meant to miss. The row read 18.2 ns at tt for a case that it never measured.
+     - serious
+     - The bench bisects the pulse start for the latest pulse still flagged at an edge, and times the pulse just after it.
+     - latency row; the note "Latency bench did not reach the worst clock phase"
+   * - L9
+     - The first drawn latch tripped about 3 mV off centre without mismatch, because clkd coupled 0.78 fF more to outp than to outn. Its wiring also cut the trim step by a quarter and the range at ss to 28.4 mV.
+     - serious
+     - Every track of the latch carries one net on the left and its mirror on the right, the clock buffer is split about the axis, and the bank's top plates are joined by straps instead of a sheet. C0 shrank from 10.8 to 9.7 um a side to make room for the 44 fF of drawn wiring on each internal node.
+     - rows ``offset_drawn`` and ``trim_step`` of the latch configuration; row ``trim_range``; the notes on the latch layout

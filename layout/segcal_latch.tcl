@@ -215,6 +215,7 @@ set edge 50.0
 set ycore 0.0
 set yvdd 12.9
 set yslice [expr {$yvdd + 9.1}]
+set ysw [expr {$yslice + 5.8}]
 set yquad [expr {$ycore - 20.6}]
 
 proc railband {y kind} {
@@ -227,12 +228,20 @@ railband $yquad psc
 railband $ycore psc
 railband $yvdd nsc
 railband $yslice psc
+railband $ysw nsc
 
 # vss rails are joined at both ends of the cell
 foreach side {-1 1} {
     set x [expr {$side * ($edge - 0.3)}]
     vline m2 $x [expr {$yquad - 0.25}] [expr {$yslice + 0.25}] 0.4
     foreach y [list $yquad $ycore $yslice] {via 1 $x $y}
+}
+
+# vdd rails are joined likewise, just inside
+foreach side {-1 1} {
+    set x [expr {$side * ($edge - 1.0)}]
+    vline m2 $x [expr {$yvdd - 0.25}] [expr {$ysw + 0.25}] 0.4
+    foreach y [list $yvdd $ysw] {via 1 $x $y}
 }
 
 # Input pair as a cross-quad with dummies, and the tail
@@ -429,11 +438,9 @@ vline m4 0 [expr {$yg - 0.25}] [expr {$T(core,clkd,y) + 0.25}] 0.3
 
 set eps [expr {$yvdd + 0.8}]
 set ens [expr {$yslice - 0.8}]
-# The bottom-plate track f keeps a free track on each side. Its load to fixed
-# nets stays on the plate when the bit is off and shrinks the bit's step.
 set k 0
-foreach net {pre clkb trim trimb on - f} {
-    if {$net ne "-"} {track slice $net [expr {$eps + 2.25 + 0.6 * $k}]}
+foreach net {pre clkb trim trimb on} {
+    track slice $net [expr {$eps + 2.25 + 0.6 * $k}]
     incr k
 }
 foreach s {-1 1} {
@@ -442,7 +449,7 @@ foreach s {-1 1} {
     drop slice clkb $x
 }
 
-# Metal4 lines of the array, which slices must keep clear of
+# Array slots
 set pitch 3.3
 set inner 5.0
 proc slotx {s c} {
@@ -450,57 +457,45 @@ proc slotx {s c} {
     return [expr {$s * ($inner + $pitch * $c)}]
 }
 
-# bit of each unit slot: columns 0 to 3 carry bit 4 over bits 0 to 2, and columns 4 to 7 bit 5 under bit 3
+# bit of each unit slot: columns 0 to 3 carry bit 4 over bits 0 to 2, and columns 4 to 7
+# bit 5 around a block of bit 3 in rows 0 to 3 of columns 5 and 6. Every bit is one
+# connected group, and every group but that of bit 4 reaches row 0. The dummies of the
+# ring load a plate as a fixed net does, and a floating neighbour of a higher bit adds
+# to its weight, so the block of bit 3 keeps both short.
 proc bitof {c r} {
-    if {$c >= 4} {return [expr {$r < 8 ? 5 : 3}]}
+    if {$c < 0 || $c > 7 || $r < 0 || $r > 9} {return {}}
+    if {($c == 5 || $c == 6) && $r < 4} {return 3}
+    if {$c >= 4} {return 5}
     if {$r >= 6} {return c0}
     if {$r >= 2} {return 4}
     if {$c >= 2} {return 2}
     if {$c == 1} {return 1}
-    if {$r == 1} {return 0}
+    if {$r == 0} {return 0}
     return tap
 }
 
-# Bit lines run under the bottom plates, which screen them from the top-plate
-# straps. In column 0 the bit 0 line keeps to the outer edge, away from the bit 4
-# line. A floating plate that couples to a grounded one weighs more, so every
-# femtofarad between the bit 0 and bit 4 lines adds to the bit 0 step.
-proc lineoffset {bit c} {
-    if {$c == 0 && $bit == 0} {return 0.92}
-    if {$bit == 4 || $bit == 5} {return -0.35}
-    return 0.35
+# The bottom plates of a bit are joined in Metal5, and one Metal4 line leaves the
+# group at the unit below (column, row, offset from the slot centre) and drops to
+# the bit's switches, which sit under the array. A floating plate keeps all of its
+# load to fixed nets, so the line is short and lies under no plate of another bit.
+# Bit 4 leaves in the gap between columns 3 and 4.
+set entry [dict create 0 {0 0 -0.5} 1 {1 0 -0.5} 2 {2 0 -0.8} 3 {5 0 -0.1} 4 {3 2 1.5} 5 {7 0 -0.9}]
+proc entryx {s bit} {
+    global entry
+    lassign [dict get $entry $bit] c r dx
+    return [expr {[slotx $s $c] + $s * $dx}]
 }
 set tapriser [expr {$inner - 1.2}]
 
-set busy {}
-foreach s {-1 1} {
-    lappend busy [expr {$s * $inner}] [expr {$s * $tapriser}] [expr {$s * 1.7}] [expr {$s * $xclkb}]
-    for {set c 0} {$c < 8} {incr c} {
-        foreach bit {0 1 2 3 4 5} {
-            lappend busy [expr {[slotx $s $c] + $s * [lineoffset $bit $c]}]
-        }
-    }
-}
-
-proc clear {x} {
-    global busy
-    foreach b $busy {if {abs($b - $x) < 0.75} {return 0}}
-    return 1
-}
-
-set sliceends {}
 foreach s {-1 1} side {p n} {
     set x0 1.4
-    foreach bit {5 4 3 2 1 0} {
-        set ws [lindex {0.15 0.3 0.6 1.2 1.2 1.2} $bit]
-        set nfs [lindex {1 1 1 1 2 4} $bit]
+    # Slices in the order of the switches above them
+    foreach bit {0 1 2 4 3 5} {
         set tag $side$bit
         set xa [expr {$s * $x0}]
         set xb [expr {$s * ($x0 + 1.4)}]
         set xcc [expr {$s * ($x0 + 2.8)}]
         set xd [expr {$s * ($x0 + 4.2)}]
-        set hw [expr {$ws < 0.3 ? 0.455 : $nfs * 0.255 + 0.17}]
-        set xe [expr {$s * ($x0 + 4.2 + 0.425 + 0.7 + $hw)}]
 
         # trim input and its complement
         mos ia$tag n 0.3 1 $xa $ens -1 $s
@@ -511,7 +506,6 @@ foreach s {-1 1} side {p n} {
         track slice trimb$tag $T(slice,trimb,y)
         track slice on$tag $T(slice,on,y)
         track slice pre$tag $T(slice,pre,y)
-        track slice f$tag $T(slice,f,y)
         foreach dev [list ia$tag ip$tag] rail [list $yslice $yvdd] {
             rail $dev 0 $rail
             term slice trimb$tag $dev 1
@@ -540,36 +534,74 @@ foreach s {-1 1} side {p n} {
         gate slice clkb ap2$tag 0
         hline m1 $D(an1$tag,sy) [stripx an1$tag 1] [stripx an2$tag 0] 0.16
 
-        # bottom-plate switches
-        mos sn$tag n $ws $nfs $xe $ens -1 $s
-        mos sp$tag p $ws $nfs $xe $eps 1 $s
+        set x0 [expr {$x0 + 5.6}]
+    }
+}
+
+# Switch row: the bottom-plate switches of each bit right under the line of the bit.
+# Each pair has its drain and line on the axis side and its gate lines on the far
+# side, where they rise in Metal4 from the tracks of the slice below. The PMOS sits
+# as near its NMOS as the gate bars allow, which keeps the drain line short.
+
+set esn [expr {$yslice + 0.8}]
+foreach s {-1 1} side {p n} {
+    foreach bit {0 1 2 3 4 5} {
+        set ws [lindex {0.15 0.3 0.6 1.2 1.2 1.2} $bit]
+        set nfs [lindex {1 1 1 1 2 4} $bit]
+        set pitchs [expr {$ws < 0.3 ? 0.57 : 0.51}]
+        set tag $side$bit
+        set xv [entryx $s $bit]
+        set xc [expr {$xv + $s * (1 - $nfs / 2.0) * $pitchs}]
+        set esp [expr {$esn + 2 * $ws + 1.3}]
+        mos sn$tag n $ws $nfs $xc $esn 1 [expr {-$s}]
+        mos sp$tag p $ws $nfs $xc $esp -1 [expr {-$s}]
         for {set i 0} {$i <= $nfs} {incr i 2} {
             rail sn$tag $i $yslice
-            rail sp$tag $i $yvdd
+            rail sp$tag $i $ysw
         }
+
+        # drains joined in Metal2, and to the line at mid-height
+        set yf [expr {$esn + $ws + 0.65}]
+        track sw f$tag $yf
         for {set i 1} {$i <= $nfs} {incr i 2} {
-            term slice f$tag sn$tag $i
-            term slice f$tag sp$tag $i
+            set x [stripx sn$tag $i]
+            set yn [stripvia sn$tag $i]
+            set yp [stripvia sp$tag $i]
+            vline m2 $x $yn $yp
+            stack 2 3 $x $yf
+            lappend T(sw,f$tag,xs) $x
         }
-        gate slice on$tag sn$tag 0
-        gate slice pre$tag sp$tag 0
+        drop sw f$tag $xv
+        set yline($tag) $yf
 
-        # Metal4 riser of the bottom-plate node, at the first clear place in the slice
-        set xf {}
-        for {set step 0} {$step < 40} {incr step} {
-            set x [expr {$s * ($x0 + 0.3 + 0.2 * $step)}]
-            if {[clear $x]} {set xf $x; break}
+        # own well
+        set xlo [expr {$xc - $s * (($nfs / 2.0 + 0.5) * $pitchs + 0.7)}]
+        set xhi [expr {$xc + $s * (($nfs / 2.0 + 4) * $pitchs + 0.7)}]
+        set ylo [expr {$esp - $ws - 0.4}]
+        rect nwell $xlo $ylo $xhi $ysw
+        lappend wells($s) [list [expr {min($xlo, $xhi)}] [expr {max($xlo, $xhi)}] $ylo]
+
+        # gate lines
+        foreach net {on pre} dev [list sn$tag sp$tag] g {-1 -3} {
+            lassign [gatevia $dev $g] xg yg
+            stack 2 4 $xg $yg
+            drop slice $net$tag $xg
+            vline m4 $xg [expr {$T(slice,$net,y) - 0.25}] [expr {$yg + 0.25}] 0.3
         }
-        if {$xf eq {}} {error "no clear place for the riser of bit $tag"}
-        lappend busy $xf
-        set riser($tag) $xf
-        drop slice f$tag $xf
-
-        set x0 [expr {abs($xe) + $hw + 0.8}]
     }
-    lappend sliceends $x0
 }
+# Wells closer than their spacing are filled between
+foreach s {-1 1} {
+    set sorted [lsort -real -index 0 $wells($s)]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted [expr {$i - 1}]] lo1 hi1 y1
+        lassign [lindex $sorted $i] lo2 hi2 y2
+        if {$lo2 > $hi1 && $lo2 - $hi1 < 0.62} {rect nwell $hi1 [expr {max($y1, $y2)}] $lo2 $ysw}
+    }
+}
+
 tracks slice
+tracks sw
 tracks core
 tracks quad
 
@@ -585,8 +617,7 @@ foreach s {-1 1} side {p n} {
 
 # Capacitor arrays: C0 and the bank of each side inside a ring of dummy units
 
-set ybits [expr {$yslice + 1.2}]
-set ycap [expr {$ybits + 0.6 * 5 + 0.5 + 4.5}]
+set ycap [expr {$ysw - 0.5}]
 proc sloty {r} {
     global ycap pitch
     return [expr {$ycap + $pitch * $r}]
@@ -631,7 +662,8 @@ foreach s {-1 1} side {p n} node {p n} {
     rect m5 $xl [expr {$yc0 - 2.0}] [expr {$xc0 - $s * ($c0half + 0.5)}] [expr {$yc0 + 2.0}]
     rect m5 [expr {$xc0 - 2.0}] [expr {$yc0 + $c0half + 0.5}] [expr {$xc0 + 2.0}] $yt
 
-    # units and their bottom-plate lines
+    # units, with the bottom plates of a bit joined in Metal5 up each column and
+    # across at the lowest row two columns share
     for {set c 0} {$c < 8} {incr c} {
         for {set r 0} {$r < 10} {incr r} {
             set bit [bitof $c $r]
@@ -647,16 +679,19 @@ foreach s {-1 1} side {p n} node {p n} {
                 continue
             }
             place $unit u$side${c}_$r $x $y
-            set xv [expr {$x + $s * [lineoffset $bit $c]}]
-            via 4 $xv $y
-            set key $bit,$xv
-            if {![info exists top_of($side,$key)] || $y > $top_of($side,$key)} {set top_of($side,$key) $y}
+            if {[bitof $c [expr {$r + 1}]] eq $bit} {
+                rect m5 [expr {$x - 0.3}] [expr {$y + 1.1}] [expr {$x + 0.3}] [expr {$y + $pitch - 1.1}]
+            }
+            set c1 [expr {$c + 1}]
+            set r0 [expr {$r - 1}]
+            if {[bitof $c1 $r] eq $bit && !([bitof $c $r0] eq $bit && [bitof $c1 $r0] eq $bit)} {
+                rect m5 [expr {$x + $s * 1.1}] [expr {$y - 0.3}] [expr {$x + $s * ($pitch - 1.1)}] [expr {$y + 0.3}]
+            }
         }
     }
 
     # Top plates: a TopMetal1 strap on each row, joined by a bar over column 4 and
-    # through C0. The bar lies over bits 5 and 3, where its share of their lines
-    # is smallest. C0's plate sits a quarter pitch off the rows, so only the
+    # through C0. C0's plate sits a quarter pitch off the rows, so only the
     # straps of rows 7 and 8 enter it. A strap that overlapped its edge by less
     # than a row would leave a sliver under TM1.a.
     set xa [expr {[slotx $s 0] - $s * 0.82}]
@@ -668,20 +703,16 @@ foreach s {-1 1} side {p n} node {p n} {
     }
     vline m6 [slotx $s 4] [expr {[sloty 0] - 0.82}] [expr {[sloty 9] + 0.82}] 1.64
 
-    # bit tracks under the array, and the lines and risers that meet them
-    for {set bit 0} {$bit < 6} {incr bit} {
-        track bits $side$bit [expr {$ybits + 0.6 * ($bit == 0 ? 0 : $bit + 1)}]
-    }
-    foreach key [array names top_of $side,*] {
-        lassign [split [lindex [split $key ,] 1] ,] bit
-        set xv [lindex [split $key ,] 2]
-        set ty [drop bits $side$bit $xv]
-        vline m4 $xv [expr {$ty - 0.25}] [expr {$top_of($key) + 0.25}] 0.2
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set xf $riser($side$bit)
-        set ty [drop bits $side$bit $xf]
-        vline m4 $xf [expr {$T(slice,f$side$bit,y) - 0.25}] [expr {$ty + 0.25}] 0.3
+    # line of each bit, down to the f track of its switches
+    foreach bit {0 1 2 3 4 5} {
+        lassign [dict get $entry $bit] c r dx
+        set xv [entryx $s $bit]
+        set y [sloty $r]
+        via 4 $xv $y
+        if {$dx > 1.175} {
+            rect m5 [expr {[slotx $s $c] + $s * 1.1}] [expr {$y - 0.3}] [expr {$xv + $s * 0.25}] [expr {$y + 0.3}]
+        }
+        vline m4 $xv [expr {$yline($side$bit) - 0.25}] [expr {$y + 0.25}] 0.2
     }
 
     # internal node up to its tap slot, stepping inwards over the slices' vss rail
@@ -689,7 +720,7 @@ foreach s {-1 1} side {p n} node {p n} {
     set yjog $yslice
     vline m4 [expr {$s * $inner}] [expr {$T(quad,${node}_top,y) - 0.25}] [expr {$yjog + 0.15}] 0.3
     hline m4 $yjog [expr {$s * ($inner + 0.15)}] [expr {$xt - $s * 0.15}] 0.3
-    vline m4 $xt [expr {$yjog - 0.15}] [expr {[sloty 0] + 0.25}] 0.3
+    vline m4 $xt [expr {$yjog - 0.15}] [expr {[sloty 1] + 0.25}] 0.3
 
     # ring to vss
     set xv [expr {$s * 1.7}]
@@ -697,12 +728,12 @@ foreach s {-1 1} side {p n} node {p n} {
     via 4 $xv $yb
     vline m4 $xv [expr {$yslice - 0.25}] [expr {$yb + 0.25}] 0.3
 }
-tracks bits
 
 # Wells
 set nwlo [expr {$ep - 2.0 - 0.6}]
 set nwhi [expr {$eps + 1.2 + 0.6}]
 rect nwell [expr {-$edge}] $nwlo $edge $nwhi
+rect nwell [expr {-$edge}] [expr {$ysw - 0.9}] $edge [expr {$ysw + 0.9}]
 
 pin vdd m1 [expr {-$edge + 0.2}] $yvdd
 pin vss m1 [expr {-$edge + 0.2}] $ycore

@@ -7,21 +7,9 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+from runlog import figures
+
 FOLDER = re.compile(r"temp_(?P<temp>-?[\d.]+)(?:_.*)?_sample_(?P<seed>\d+)$")
-
-
-def figures(log):
-    """The 'name = number' lines of a run log, last value of each; a garbled number is NaN."""
-    found = {}
-    for line in log.read_text(errors="replace").split("\n"):
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                found[match[1]] = math.nan
-    return found
 
 
 def number(values, name, where):

@@ -4,29 +4,20 @@ import concurrent.futures
 import math
 import os
 import re
+import sys
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "mk"))
+
+from runlog import figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases").glob("*.toml"))
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 WORKERS = max(1, min(4, (os.cpu_count() or 2) // 2))
-
-
-def figures(log):
-    """The 'name = number' lines that a deck printed, last value of each."""
-    found = {}
-    for line in log.read_text(errors="replace").split("\n"):
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                found[match[1]] = math.nan
-    return found
 
 
 def simulate(case, run):

@@ -116,3 +116,14 @@ before the change is read as the memory's doing, because its search decides on h
 inputs after decisions of either sign, and after the change it agrees with the ramp bench. The range and power figures after the change are
 `signoff sim signoff/segcal.toml range --corner ss --samples 0` and `power --corner tt`
 of 2026-12-23, without wire loads. The wider devices add about 2.5 uW to the latch at tt.
+
+## The drawn latch and the memory bench
+
+**Seen.** On the extraction of the first symmetric drawn latch, the memory row failed in `signoff run signoff/segcal.toml -j 8` of 2026-12-23: at ss, 0 and 85 C the bench found a trip of -0.031 and -0.594 mV, and at 0.1 mV past it the first decision flagged and the next 15 did not.
+
+**Cause.** Two effects of the bench, not of the circuit, read from hand reruns of its run folders with the inner nodes saved:
+- At the operating point the drawn latch's SR latch sat halfway (hit at 0.53 V) until the first decision, where the schematic's tips over before the first edge. The trip taken from that start is not one that the running channel ever sees. With hit set either way by `.ic`, the trip from rest was +0.08 to +0.11 mV.
+- Under a running clock the followers carry the latch's steady kickback, which moved sfp - sfn by -86 uV (0 C) and -76 uV (85 C) after a run of misses, against -33 uV on the schematic. The trip in steady clocking therefore lay about 0.2 mV, 0.1 mV above the trip from rest, which left the held input at the steady trip. Calibration trims this offset like any other, because it also decides under a running clock.
+The internal nodes themselves showed no memory: at every edge p and n stood at 1079.96 mV with p - n at 0.000 mV, after flags and after misses. The difference in sfp - sfn between a run of flags and a run of misses was 24 uV at 0 C and 27 uV at 85 C, of the same order as the schematic's.
+
+**Fix.** The bench sets hit low at the operating point with `.ic`, and takes the trip by bisection on the sixth of six decisions at each input, so that the trip is the steady one and the 0.1 mV margin tests only the memory. With it the extraction gave 16 flags and no alternation at ss, 0 and 85 C (trips 0.219 and 0.188 mV, `signoff sim signoff/segcal.toml memory --corner ss --at temp=0,85 --samples 0`, 2026-12-23). The same bench on the cell with the 1 um precharge devices still gave 8 flags and 15 alternations at ss, 85 C (through the configuration copy of the runs above, 2026-12-23), so the row still catches the fault that it was made for.
