@@ -26,7 +26,7 @@ XM9 outp clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XM10 outn clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM9
 
 * fixed node capacitance C0
-XC0P p vss cap_cmim w=9.7u l=9.7u $ about 145 fF; with the 44 fF of drawn wiring on p it sets the step, (Cu/C0)(I/gm), near 0.6 mV at ss and the range over 30 mV
+XC0P p vss cap_cmim w=9.7u l=9.7u $ about 145 fF; with the 44 fF of drawn wiring on p it sets the step, (Cu/C0)(I/gm), near 0.7 mV at ss and the range over 30 mV
 XC0N n vss cap_cmim w=9.7u l=9.7u $ matches XC0P
 
 * trim bank on node p (inp side), bit k has 2^k units

@@ -15,30 +15,17 @@ Segcal is a pixel charge-readout channel for a GEM gas-detector chip in IHP SG13
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the run `signoff run signoff/segcal.toml -j 4` of 2026-12-22 at the tt, ss and ff corners of the specification. No layout has been drawn yet, so the offset and latency rows, which the specification holds to the extracted latch, are shown on the schematic. The worst figure over corners, pad capacitances, temperatures and samples is given, with the spread of the others in parentheses.
+The figures below are from `signoff run signoff/segcal.toml -j 8` and `signoff run signoff/latch.toml -j 8` of RUNDATE, at the tt, ss and ff corners of the specification. The latch is simulated from the extraction of its drawn layout in every bench that holds it. The amplifier, the follower pair and the DAC are schematics with junction areas and estimated wire loads, so a row that holds only them is a schematic figure. The worst figure over corners, pad capacitances, temperatures and samples is given, with the spread of the others in parentheses.
 
-| Row | Specification | Worst figure | Where |
-|---|---|---|---|
-| gain | 2.2 to 2.8 mV/fC | 2.244 mV/fC (2.244 to 2.741) | ss, 300 fF |
-| phase_margin | at least 55 deg | 63.2 deg | ss, 300 fF, amplifier in reset |
-| noise | at most 0.15 fC | 0.132 fC, estimate from .noise at v(sfp, sfn) | ss, 300 fF, 85 C |
-| hit_typ | 10 of 10 | 10 | tt |
-| quiet_typ | no flag in 100 cycles | 0 | tt |
-| hit | 10 of 10 | 10 in every run | tt, ss and ff, 100 and 300 fF |
-| quiet | no flag in 100 cycles | 0 in every run | tt, ss and ff, 100 and 300 fF |
-| offset | within 1.5 mV | -1.151 mV (-1.151 to 0.749) | ss, 85 C, sample 10 of 40 |
-| latency | at most 25 ns | 22.4 ns | ss, 300 fF |
-| power | at most 250 uW | 182.5 uW | tt |
-| inl (stretch) | at most 2 % | 0.491 % | ff |
-| logic_bench | no failed check | 0 | Icarus |
-| logic_reset | no unknown output | 0 | Icarus |
-| phase_margin_reset | at least 55 deg | 63.2 deg | ss, 300 fF |
-| trim_range | at least 30 mV each way | 34.0 mV | ss, 0 C |
-| dac_settle | at most 100 ns | 54.8 ns | ss |
+RESULTS_TABLE
 
-The power at typical divides into the amplifier (65.1 uW), the follower pair (20.4 uW), the latch with its clock buffer (84.9 uW), the bias references (12.1 uW) and the DAC string (under 0.001 uW). The rows dispersion, model_agreement, setup_slack, hold_slack and route_violations have no bench yet and are listed in `signoff/pending`.
+The power at typical divides into POWER_SPLIT. The rows dispersion, model_agreement, setup_slack, hold_slack and route_violations have no bench yet and are listed in `signoff/pending`.
 
-The latch bench, which no row uses, was run alone on 2026-12-22 with `signoff sim signoff/segcal.toml latch --samples 0` at tt and ss, on the schematic. At the latch input the trim step is 0.758 mV at tt and 0.683 mV at ss, the full-code range is 37.4 mV (tt) and 33.4 mV (ss) each way, and the decision takes 2.1 ns (tt) and 3.3 ns (ss) from the clock edge.
+The drawn latch is 100 um by 86.3 um. It passes the kit's KLayout DRC and matches its schematic in LVS (279 devices, 18 ports), and its extraction adds LATCH_WIRING of wiring capacitance, of which about 44 fF sits on each internal node. Its rows, on the extraction, are in the latch configuration:
+
+LATCH_TABLE
+
+![Drawn latch](doc/plots/segcal_latch_layout.png)
 
 ## Blocks
 
@@ -47,10 +34,10 @@ The latch bench, which no row uses, was run alone on 2026-12-22 with `signoff si
 | Charge amplifier | `cells/segcal_csa.spice` | in out vref rst ibias vdd vss |
 | Follower pair | `cells/segcal_follower.spice` | inp inn outp outn ibias vdd vss |
 | Threshold DAC | `cells/segcal_dac.spice` | code0 code1 code2 code3 code4 vlo vhi out vdd vss |
-| Latch | `cells/segcal_latch.spice` | inp inn clk trimp0..trimp5 trimn0..trimn5 hit vdd vss |
+| Latch | `cells/segcal_latch.spice`, drawn by `layout/segcal_latch.tcl` | inp inn clk trimp0..trimp5 trimn0..trimn5 hit vdd vss |
 | Calibration logic | `rtl/segcal_cal.sv` | clk rst_n start hit thr_code[4:0] in, trim_p[5:0] trim_n[5:0] dac_code[4:0] busy out |
 
-`cells/segcal_channel.spice` wires the four blocks and is included by the benches. Every block is hand-written SPICE on sg13_lv devices, and every bias is mirrored from a 5 uA bench current.
+`cells/segcal_channel.spice` wires the four blocks and is included by the benches. Every block is hand-written SPICE on sg13_lv devices, and every bias is mirrored from a 5 uA bench current. The latch's schematic carries no estimated wire loads, because its extraction replaces them. Its fixed capacitance C0 is 9.7 um a side, sized together with the 44 fF of drawn wiring on each internal node.
 
 ## Calibration
 
@@ -60,51 +47,44 @@ Start calibration only once the front end has settled after power-up. The amplif
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3.11 with pytest, and `signoff`, the project's sign-off command. The Makefile stops with a clear error when one of them is missing.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and KLayout, Python 3.11 with pytest, and `signoff`, the project's sign-off command. The Makefile stops with a clear error when one of them is missing.
 
-On a fresh machine, run the whole channel at the typical corner and print its figures with:
+A plain `make` builds the d_cosim logic and draws the latch (`build/layout/segcal_latch.gds`). On a fresh machine, run every bench once at the typical corner, without mismatch, and print its figures with:
 
 ```
 make typ
 ```
 
-Run the project's own tests, the command that CI calls, with:
+It runs four benches at a time and prints each bench's figures as it ends, in MAKE_TYP_TIME on the 8-core machine that runs CI.
 
-```
-make test
-```
+| Command | What it does |
+|---|---|
+| `make test` | the project's own tests, which CI calls |
+| `make corners` | every bench at ss, tt and ff without mismatch, with the latency bench's fixed phases as a cross-check |
+| `make mc CORNER=ss VDD=1.08 SEEDS=40` | the offset of each seed before and after trim, at 0 and 85 C (`TEMP=0,85`), with the mean, sigma and worst of each and the largest untrimmed offset against the trim range |
+| `make crossings` | the shortest bench of each block at the crossings of the corners (see the crossings page) |
+| `make layout`, `make pex`, `make layout-png` | the drawn latch, its extraction through `signoff extract`, and its picture |
+| `make signoff` | `signoff run` on both configurations |
 
-`make corners` runs every bench at the slow, typical and fast corners, and `make signoff` runs `signoff run signoff/segcal.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The targets `mc`, `layout`, `pex`, `scurve` and `datasheet` are not built yet and stop with an error.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The targets `scurve` and `datasheet` are not built yet and stop with an error.
+
+MC_SECTION
 
 ## Run time
 
-The CPU time of one run of each bench was measured on 2026-12-22 with `signoff sim signoff/segcal.toml BENCH --corner tt` (and `--corner ss`) `-j 1 --samples 0`, on one core of the 8-core AMD EPYC machine that runs CI, with the schematic netlists. It is the user and system time of the whole command, divided by the number of runs that the bench makes at one corner.
+CI may run on a 2-core machine and is stopped at 120 minutes, so the benches are held to their CPU time. The trim, range and latch decks find their trips by successive approximation through d_cosim, and the latency deck bisects the pulse phase. The note "Bench cost: trip searches and a looser tolerance" gives the method and shows, side by side, that the looser tolerance of the trim, range, latch and channel decks moves none of their figures.
 
-| Bench | Runs at one corner | CPU s a run, tt | CPU s a run, ss |
-|---|---|---|---|
-| gain | 2 | 3 | 3 |
-| loop | 3 | 3 | 3 |
-| noise | 1 | 2 | 2 |
-| linearity | 1 | 21 | 21 |
-| dac | 1 | 6 | 6 |
-| channel | 3 | 210 | 204 |
-| trim | 1 | 118 | 118 |
-| latency | 2 | 218 | 218 |
-| power | 1 | 200 | 199 |
-| latch | 1 | 306 | 327 |
-| range | 2 | 508 | 495 |
-| logic | 1 | under 1 | no corner |
-
-The offset row runs the trim bench for 40 seeds at 0 and 85 C, about 9400 CPU seconds, which is the largest part of a whole `signoff run`. CI prints how long each configuration took.
+RUNTIME_TABLE
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | cells | one subcircuit a block, and the channel |
-| rtl, mk | the calibration logic, its d_cosim wrapper and its build |
-| tb | the logic testbench and reset test |
-| benches | ngspice decks, one a bench, and the d_cosim fragment |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest of the cases in tests/cases and of the d_cosim path |
-| doc | the design review and the notes of design failures |
+| layout | the Magic script of the drawn latch and the script that renders its picture |
+| rtl, mk | the calibration logic, its d_cosim wrapper, the make fragments, the crossings configuration and the table scripts |
+| tb | the logic testbench, the reset test and the testbench of the bench search |
+| benches | ngspice decks, one a bench, their shared harness, and the bench search with its d_cosim wrappers |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
+| tests | pytest of the cases in tests/cases, of the d_cosim path, of the bench search and of the make mc table; the planted faults in tests/faults |
+| doc | the design review, the crossings page, the notes of design failures and the layout picture |

@@ -2,7 +2,7 @@
 
 The latch `segcal_latch` is drawn by `layout/segcal_latch.tcl`, a Magic script that places the kit's own device generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`) and wires them with straight Metal1 to TopMetal1 shapes. You build it with `make layout`, which writes `build/layout/segcal_latch.gds` and the .mag files, and you extract it with `make pex`, which writes `build/extracted/segcal_latch.spice`. `make layout-png` renders `doc/plots/segcal_latch_layout.png` with `layout/render_png.py`. None of the built files is committed.
 
-The cell is 100.0 um wide and 86.3 um tall (8627.5 um2, the figure segcal_latch.area_um2 of the LVS check). The latch axis is x = 0, node p and the inp side lie to the left, and the script draws each side with the same code and a sign, so every device and every wire of one side has its mirror image on the other. The only exceptions are the two places where a pair of nets must cross the axis, which are described below.
+The cell is 100.0 um wide and 82.4 um tall (8237.5 um2, the figure segcal_latch.area_um2 of the LVS check). The latch axis is x = 0, node p and the inp side lie to the left, and the script draws each side with the same code and a sign, so every device and every wire of one side has its mirror image on the other. The only exceptions are the two places where a pair of nets must cross the axis, which are described below.
 
 ## Floorplan
 
@@ -10,13 +10,15 @@ The cell is 100.0 um wide and 86.3 um tall (8627.5 um2, the figure segcal_latch.
 |---|---|---|
 | Input quad | -20.9 to 0 | XM1 and XM2 as a cross-quad of four 5 um halves (XM1 at top left and bottom right, XM2 at top right and bottom left), one shorted dummy at each row end, the tail XMT (two fingers of 1 um) below on the axis, inp and inn on Metal2 risers at x = 3.6 and -3.6 |
 | Core row | 0 to 12.9 | the cross-coupled pair and its pull-ups (XM3/XM5, XM4/XM6) next to the axis, then outward on each side the precharge devices, the two output inverters, one NAND of the SR latch and one half of each clock inverter (XMC1 at 12.9 um, XMC2 at 14.3 um) |
-| Bank drivers | 12.9 to 22.0 | six slices a side, bit 5 nearest the axis and bit 0 outermost, each with the two inverters, the NAND of the bit and clkb, and the bottom-plate switches XMS and XMR (two fingers for bit 4, four for bit 5) |
-| Bit channel | 22.0 to 27.0 | one Metal3 track a bit on each side (bit 0 at y = 23.2, bits 1 to 5 from 24.4 to 26.8) that carries fp0..fp5 and fn0..fn5 from the slices to the Metal4 lines of the array |
-| Capacitor arrays | 26.7 to 65.4 | one array a side on a 3.3 um pitch, 8 columns by 10 rows inside a ring of 40 dummy units |
+| Bank drivers | 12.9 to 22.0 | six slices a side, in the order 0, 1, 2, 4, 3, 5 from the axis, each with the two inverters and the NAND of the bit and clkb |
+| Switch row | 22.0 to 27.8 | the bottom-plate switches XMS (above the vss rail) and XMR (below a vdd rail at 27.8) of every bit, each pair right under the line of its bit (two fingers for bit 4, four for bit 5) |
+| Capacitor arrays | 22.8 to 61.5 | one array a side on a 3.3 um pitch, 8 columns by 10 rows inside a ring of 40 dummy units, whose bottom row lies over the NMOS switches |
 
-In each array, C0 fills the 4 by 4 slots next to the axis at the top. Bit 5 takes the outer four columns in rows 0 to 7 and bit 3 rows 8 and 9 of those columns. Bit 4 takes the inner four columns in rows 2 to 5, bit 2 rows 0 and 1 of columns 2 and 3, bit 1 column 1 and bit 0 the slot above the tap. The slot nearest the axis in row 0 holds no unit. It is the tap, where the internal node's Metal4 riser meets a short Metal5 piece and a TopVia1 under the row 0 strap.
+In each array, C0 fills the 4 by 4 slots next to the axis at the top. Bit 3 takes rows 0 to 3 of columns 5 and 6, and bit 5 the rest of the outer four columns. Bit 4 takes the inner four columns in rows 2 to 5, bit 2 rows 0 and 1 of columns 2 and 3, bit 1 rows 0 and 1 of column 1 and bit 0 the slot nearest the axis in row 0. The slot above bit 0 holds no unit. It is the tap, where the internal node's Metal4 riser meets a short Metal5 piece and a TopVia1 under the row 1 strap.
 
-The top plates are joined by one TopMetal1 strap on each row, 1.64 um wide, and a bar over column 4. Only the straps of rows 7 and 8 enter C0, because C0's plate sits a quarter pitch off the rows and a shorter overlap leaves a sliver under TM1.a. Each unit's bottom plate drops by Via4 onto a 0.2 um Metal4 line of its bit, which runs under its column, inside the shadow of the 2.35 um Metal5 plates, down to the bit channel. The plates screen the lines from the straps. Bits 4 and 5 use the line 0.35 um on the axis side of the column centre, the others the line 0.35 um on the outer side, and in column 0 the bit 0 line keeps to the outer edge at 0.92 um. The dummy units have both plates on vss, through a Metal5 and a TopMetal1 ring that are joined by TopVia1 between the units, and the ring reaches the vss rail of the bank drivers by a Metal4 line at x = -1.7 and 1.7. C0's bottom plate is strapped to the ring in Metal5.
+The top plates are joined by one TopMetal1 strap on each row, 1.64 um wide, and a bar over column 4. Only the straps of rows 7 and 8 enter C0, because C0's plate sits a quarter pitch off the rows and a shorter overlap leaves a sliver under TM1.a. The bottom plates of a bit are joined by 0.6 um Metal5 bridges, up each column and across at the lowest row that two columns share, so that the plates of every bit form one tree. One 0.2 um Metal4 line leaves each tree by Via4 at a unit of row 0 and drops to the switches of its bit, without passing under a plate of another bit. Bit 4 leaves at row 2 in the gap between columns 3 and 4, through a short Metal5 tab. The dummy units have both plates on vss, through a Metal5 and a TopMetal1 ring that are joined by TopVia1 between the units, and the ring reaches the vss rail of the bank drivers by a Metal4 line at x = -1.7 and 1.7. C0's bottom plate is strapped to the ring in Metal5.
+
+In the switch row, each pair has its drains and its line on the axis side and its gates on the far side. The two drains meet in a Metal2 line of about 1.8 um, and the PMOS of each bit sits only as far above its NMOS as their gate bars allow. Each PMOS has its own NWell, which joins the band under the vdd rail, and wells that come closer than NW.b allows are filled between. The on and pre lines of a bit rise in Metal4 from the tracks of its slice straight to the gate contacts. The plate nets carry 1.3 to 2.6 fF of load for bits 0 to 2, which the note on the binary weights of the drawn banks lists.
 
 ## Routing
 
@@ -32,48 +34,41 @@ Every mirror pair of couplings in the extraction agrees within 0.07 fF. The note
 | clk | Metal3 | clk track of the core row, left of the axis |
 | hit | Metal3 | hit track of the core row |
 | trimp0..trimp5, trimn0..trimn5 | Metal3 | input track of each slice |
-| vdd | Metal1 | shared rail of the core row and the bank drivers, left end |
+| vdd | Metal1 | shared rail of the core row and the bank drivers, left end; the rail of the switch row is joined to it by Metal2 at both cell edges |
 | vss | Metal1 | rail under the core row, left end; the three vss rails are joined by Metal2 at both cell edges |
 
 ## Results
 
-`signoff run signoff/latch.toml --only drc,lvs,pex,faults -j 1` was run on 2026-12-23 on the netlist in which XM7 and XM8 are 4 um wide. It printed:
-
-```
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  pex          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 12 s
-PASS  faults       1 of 1 items passed, 2 s
-```
-
-LVS matched 279 devices and 18 ports. XM7 and XM8 are drawn as two fingers of 2 um each, and XMC1 and XMC2 as two mirrored halves, which LVS merges. The faults check caught the planted fault `tests/faults/latch_unit_open.patch` (one unit of bit 5 on node p whose bottom plate misses its bit line) by LVS, with the clean layout passing.
-
-The extraction (`make pex`, 2026-12-23) holds 438.9 fF of wiring capacitance in all (the figure segcal_latch.wiring_fF). Node p carries 43.9 fF and node n 43.9 fF, of which 17.7 fF goes to the bottom plates (0.25 to 0.30 fF a unit for bits 1 to 5, 0.38 fF for bit 0), 14.6 fF to vss and 2.9 fF to the node's own output. The first drawing had 52.4 fF and 52.9 fF. clkb carries 53.1 fF and clkd 22.5 fF, more than before, because both now run the whole core row.
-
-The latch bench on the extraction (`signoff sim signoff/latch.toml latch --corner tt --samples 0 -j 2 --out build/layout2/latch_tt`, and the same with `--corner ss`, 2026-12-23) gave:
-
-| run | offset0_mv | step_p_mv | step_n_mv | delay_ns | power_uw |
-|---|---|---|---|---|---|
-| tt, 0 C | 0.04 | 0.60 | 0.60 | 2.5 | 120 |
-| tt, 85 C | 0.08 | 0.60 | 0.64 | 2.7 | 120 |
-| ss, 0 C | 0.04 | 0.52 | 0.52 | 3.9 | 101 |
-| ss, 85 C | 0.08 | 0.56 | 0.56 | 4.2 | 100 |
-
-The whole configuration, `signoff run signoff/latch.toml -j 2` (2026-12-23), ran the latch bench at the three corners and at 0 and 85 C on the extraction and ended with SIGNOFF PASS:
+The whole configuration, `signoff run signoff/latch.toml -j 2` (2026-12-23), ran DRC, LVS and the planted fault on the layout with the switch row, and the latch bench at the three corners and at 0 and 85 C on its extraction. It ended with SIGNOFF PASS:
 
 ```
 PASS  lock         1 of 1 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
 PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 62 s
-PASS  spec         2 of 2 items passed, 177 s
-PASS  faults       1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 10 s
+PASS  spec         3 of 3 items passed, 223 s
+PASS  faults       1 of 1 items passed, 3 s
 SIGNOFF PASS latch: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-The row trim_step was met with 0.64 mV at worst (tt, 85 C), the six values lying from 0.52 to 0.64 mV. At ff the bench gave an offset of 0.04 mV (0 C) and 0.08 mV (85 C), steps of 0.60 and 0.64 mV on both sides, 1.7 and 1.9 ns and 139 and 141 uW. The tt and ss figures were the same as in the table above.
+LVS matched 279 devices and 18 ports. XM7 and XM8 are drawn as two fingers of 2 um each, and XMC1 and XMC2 as two mirrored halves, which LVS merges. The faults check caught the planted fault `tests/faults/latch_unit_open.patch` (the top unit of bit 5 in column 5 on node p loses its Metal5 bridge, so its bottom plate floats) by LVS, with the clean layout passing.
 
-The extracted latch draws about 35 uW more than the schematic (85 uW at tt), mostly for the wiring of p, n and the clock lines, which swing rail to rail every cycle. Its steps are a quarter smaller than the schematic's, for the reason given in the note on the load of the floating bottom plates.
+The latch bench gave, at the latch input:
+
+| run | offset0_mv | step_p_mv | step_n_mv | delay_ns | power_uw |
+|---|---|---|---|---|---|
+| tt, 0 C | 0.08 | 0.72 | 0.76 | 2.2 | 110 |
+| tt, 85 C | 0.08 | 0.76 | 0.76 | 2.4 | 111 |
+| ss, 0 C | 0.08 | 0.68 | 0.68 | 3.5 | 92 |
+| ss, 85 C | 0.08 | 0.72 | 0.72 | 3.8 | 92 |
+| ff, 0 C | 0.04 | 0.80 | 0.76 | 1.5 | 129 |
+| ff, 85 C | 0.08 | 0.80 | 0.80 | 1.7 | 130 |
+
+The row trim_step was met with 0.80 mV at worst (ff), against at most 0.9 mV, and offset_drawn with 0.08 mV, against 0.3 mV. The steps are about a quarter larger than on the layout with the switches in the slices (0.52 to 0.64 mV), because the unit of bit 0 now loses less to the load of its plate.
+
+The extraction holds 372.8 fF of wiring capacitance in all (the figure segcal_latch.wiring_fF). Node p carries 44.5 fF and node n 44.4 fF. Every mirror pair of couplings agrees within 0.07 fF. The load of each bottom-plate net is in the note on the binary weights of the drawn banks, together with the trips of the bank at its carries.
+
+The extracted latch draws about 25 uW more than the schematic (85 uW at tt), mostly for the wiring of p, n and the clock lines, which swing rail to rail every cycle.
 
 ## Problems met while drawing
 
@@ -87,3 +82,6 @@ The extracted latch draws about 35 uW more than the schematic (85 uW at tt), mos
 | M1.b at the tail device | at 0.5 um length the generator's gate pad is 0.46 um wide and met the source strips' rail wires | the tail's gate faces the quad and its drain is reached in Metal2 |
 | LVS put clkd on port clk | the clk label sat on the axis, where the clkd riser in Metal4 passes over the clk track, and the label attached to the riser | the clk label sits on the clk track at x = -6.5, where no other metal lies |
 | TM1.a slivers at C0 | C0's plate sits 0.25 um off the rows, so straps that overlapped its edge left a 0.57 um step | only the straps of rows 7 and 8, which lie wholly inside C0's height, enter it |
+| M4.b between the tap riser and a bit line | a line moved to 0.7 um off its column centre came 0.2 um from the node's riser | lines keep at least 0.55 um, centre to centre, from every other Metal4 line that shares their height |
+| NW.b notches in the switch row | the NWell of each PMOS hangs from the band under the vdd rail, and two of them came 0.07 um apart | wells closer than 0.62 um are filled between |
+| V3.b at a plate riser in a slice | a riser of a plate net and a drain stub dropped Via3 0.3 um apart on the same track | the plate nets left the slices for the switch row, where each line meets its drains at one place |
