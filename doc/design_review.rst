@@ -127,3 +127,8 @@ The first landing, with the whole channel on the schematic, was read again and C
      - serious
      - Every track of the latch carries one net on the left and its mirror on the right, the clock buffer is split about the axis, and the bank's top plates are joined by straps instead of a sheet. C0 shrank from 10.8 to 9.7 um a side to make room for the 44 fF of drawn wiring on each internal node.
      - rows ``offset_drawn`` and ``trim_step`` of the latch configuration; row ``trim_range``; the notes on the latch layout
+   * - L10
+     - On the same drawn latch each floating bottom-plate net carried 7 to 33 fF of fixed load (the bit tracks across the channel and the driver slices), so an off unit stayed partly connected and each bit outweighed the bits below it plus one unit. Calibration landed in the gaps: 10 of 80 seeds ended on codes 3, 7 or 23 with residues up to 2.95 mV, and the channel at ss with vlo 17 mV above vref missed one decision of ten.
+     - serious
+     - Each bit's switch pair sits at the array under its plate line, so only the gate lines run from the driver slices, and each bit's plates are joined by Metal5 bridges. The fixed load fell to 1.3 fF on bit 0 and 10.5 fF on bit 5. The carry from code 7 to 8 still moves the trip by 1.75 unit steps, where the others stay under 1.3.
+     - offset row; rows ``channel_trim_hit`` and ``channel_trim_quiet``; the note "Drawn trim banks were not binary through the load on their floating bottom plates"

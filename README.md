@@ -15,15 +15,42 @@ Segcal is a pixel charge-readout channel for a GEM gas-detector chip in IHP SG13
 
 ## Results
 
-The figures below are from `signoff run signoff/segcal.toml -j 8` and `signoff run signoff/latch.toml -j 8` of RUNDATE, at the tt, ss and ff corners of the specification. The latch is simulated from the extraction of its drawn layout in every bench that holds it. The amplifier, the follower pair and the DAC are schematics with junction areas and estimated wire loads, so a row that holds only them is a schematic figure. The worst figure over corners, pad capacitances, temperatures and samples is given, with the spread of the others in parentheses.
+The figures below are from `signoff run signoff/segcal.toml -j 8` and `signoff run signoff/latch.toml -j 8` of 2026-12-23, at the tt, ss and ff corners of the specification. The latch is simulated from the extraction of its drawn layout in every bench that holds it. The amplifier, the follower pair and the DAC are schematics with junction areas and estimated wire loads, so a row that holds only them is a schematic figure. The worst figure over corners, pad capacitances, temperatures and samples is given, with the spread of the others in parentheses.
 
-RESULTS_TABLE
+| Row | Specification | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| gain | 2.2 to 2.8 mV/fC | 2.244 mV/fC (2.244 to 2.741) | ss, 300 fF | schematic |
+| phase_margin | at least 55 deg | 63.2 deg (63.2 to 65.6) | ss, 300 fF, amplifier in reset | schematic, latch extracted as load |
+| noise | at most 0.15 fC | 0.131 fC, estimate from .noise at v(sfp, sfn) | ss, 300 fF, 85 C | schematic, latch extracted as load |
+| hit_typ | 10 of 10 | 10 | tt | latch extracted |
+| quiet_typ | no flag in 100 cycles | 0 | tt | latch extracted |
+| hit | 10 of 10 | 10 in every run | tt, ss and ff, 100 and 300 fF | latch extracted |
+| quiet | no flag in 100 cycles | 0 in every run | tt, ss and ff, 100 and 300 fF | latch extracted |
+| offset | within 1.5 mV | 1.25 mV (-1.20 to 1.25) | ss, 85 C, sample 33 of 40 | latch extracted |
+| latency | at most 25 ns | 22.0 ns (20.1 to 22.0) | ss, 300 fF | latch extracted |
+| power | at most 250 uW | 206.0 uW | tt | latch extracted |
+| inl (stretch) | at most 2 % | 0.49 % | ff | schematic, latch extracted as load |
+| logic_bench | no failed check | 0 | Icarus | RTL |
+| logic_reset | no unknown output | 0 | Icarus | RTL |
+| phase_margin_reset | at least 55 deg | 63.2 deg | ss, 300 fF | schematic, latch extracted as load |
+| trim_range | at least 30 mV each way | 36.1 mV (36.1 to 39.3) | ss, 0 C | latch extracted |
+| channel_trim_hit | 10 of 10 | 10, trim_n code 23 | ss, vlo 17 mV above vref | latch extracted |
+| channel_trim_quiet | no flag in 100 cycles | 0 | ss, vlo 17 mV above vref | latch extracted |
+| latch_memory | no decision that differs from the one before, of 16 | 0 (16 flags at 0.1 mV past a trip of 0.22 mV) | ss, 0 and 85 C | latch extracted |
+| dac_settle | at most 100 ns | 54.8 ns | ss | schematic |
 
-The power at typical divides into POWER_SPLIT. The rows dispersion, model_agreement, setup_slack, hold_slack and route_violations have no bench yet and are listed in `signoff/pending`.
+The rows from phase_margin_reset on are the project's own. The offset row is met, but its worst residue, 1.25 mV, is above the 1.2 mV that one trim step and the search's resolution would allow. The seeds that end near 1.2 mV end on code 7 of one bank, because the drawn bank's carry from code 7 to 8 moves the trip by 1.75 unit steps. The note "Drawn trim banks were not binary through the load on their floating bottom plates" gives the figures.
 
-The drawn latch is 100 um by 86.3 um. It passes the kit's KLayout DRC and matches its schematic in LVS (279 devices, 18 ports), and its extraction adds LATCH_WIRING of wiring capacitance, of which about 44 fF sits on each internal node. Its rows, on the extraction, are in the latch configuration:
+The power at typical divides into the amplifier (65.1 uW), the follower pair (20.4 uW), the drawn latch with its clock buffer (108.4 uW), the bias references (12.1 uW) and the DAC string (under 0.001 uW). The latch draws 23 uW more than its schematic did, for the 372.8 fF of drawn wiring that it charges every cycle. The rows dispersion, model_agreement, setup_slack, hold_slack and route_violations have no bench yet and are listed in `signoff/pending`.
 
-LATCH_TABLE
+The drawn latch is 100 um by 82.4 um (8237.5 um2). It passes the kit's KLayout DRC and matches its schematic in LVS (279 devices, 18 ports), and its extraction adds 372.8 fF of wiring capacitance, of which about 44 fF sits on each internal node. Its rows, on the extraction, are in the latch configuration:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| trim_step, one unit from an empty bank at the latch input | at most 0.9 mV | 0.80 mV (0.68 to 0.80) | ff, 0 C |
+| offset_drawn, the empty latch's trip without mismatch | within 0.3 mV | 0.08 mV (0.04 to 0.08) | tt, 0 C |
+
+At the latch input the decision takes 3.8 ns at ss and 85 C and 1.5 ns at ff and 0 C from the clock edge, and the latch draws 92 uW (ss) to 130 uW (ff) at 100 MHz, from the same runs. Both configurations ended on 2026-12-23 with SIGNOFF OPEN (segcal, where only the four rows without a bench failed) and SIGNOFF PASS (latch).
 
 ![Drawn latch](doc/plots/segcal_latch_layout.png)
 
@@ -55,7 +82,7 @@ A plain `make` builds the d_cosim logic and draws the latch (`build/layout/segca
 make typ
 ```
 
-It runs four benches at a time and prints each bench's figures as it ends, in MAKE_TYP_TIME on the 8-core machine that runs CI.
+It runs four benches at a time and prints each bench's figures as it ends, in 5 minutes and 1,670 CPU s (measured with `/usr/bin/time make typ` on 2026-12-23) on the 8-core machine that runs CI.
 
 | Command | What it does |
 |---|---|
@@ -68,13 +95,31 @@ It runs four benches at a time and prints each bench's figures as it ends, in MA
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The targets `scurve` and `datasheet` are not built yet and stop with an error.
 
-MC_SECTION
+`make mc` runs the trim bench with `untrimmed=1`, which adds a coarse search of the offset before calibration (8 bits of 0.5 mV about vref), and the range bench at the same corner, and prints the table with `mk/mc_table.py`. MC_RESULTS
 
 ## Run time
 
 CI may run on a 2-core machine and is stopped at 120 minutes, so the benches are held to their CPU time. The trim, range and latch decks find their trips by successive approximation through d_cosim, and the latency deck bisects the pulse phase. The note "Bench cost: trip searches and a looser tolerance" gives the method and shows, side by side, that the looser tolerance of the trim, range, latch and channel decks moves none of their figures.
 
-RUNTIME_TABLE
+The table gives the CPU seconds of one run of each bench in the sign-off runs of 2026-12-23 above, taken from the times of each run folder. With up to eight runs on the eight cores, these add up to within 7% of the CPU time that `/usr/bin/time` measured for the whole command (5,711 s for segcal, 639 s for latch), and they are on the high side.
+
+| Bench | Runs in a sign-off run | CPU s a run, tt | CPU s a run, ss |
+|---|---|---|---|
+| gain | 6 | 8 | 8 |
+| loop | 9 | 8 | 9 |
+| noise | 3 | 3 | 4 |
+| linearity | 3 | 62 | 69 |
+| dac | 3 | 6 | 6 |
+| channel | 8 | 183 | 181 |
+| trim | 80 (ss only) | | 34 |
+| latency | 6 | 141 | 134 |
+| power | 1 | 289 | |
+| range | 2 (ss only) | | 115 |
+| memory | 2 (ss only) | | 89 |
+| latch (latch configuration) | 6 | 103 | 100 |
+| logic | 1 | under 1 | no corner |
+
+A whole `.ci/run` on 2026-12-23 took CI_CPU, within the budget of 9,000 CPU s that lets a 2-core machine finish in its 120 minutes; `.ci/run` prints the CPU seconds of the build, the tests, each configuration and the total.
 
 ## Files
 

@@ -35,11 +35,11 @@ The target runs `signoff sim` on `mk/crossings.toml` for one bench at a time wit
 
 The latch bench now finds each trip with a search of 40 uV steps and no longer measures the range at full code, so the table has no range figure. The range is held by the range bench, which is not run here.
 
-The whole target took 561 CPU s (555 s user and 6 s system, 292 s wall with two cores), measured with `/usr/bin/time make crossings` on 2026-12-23.
+The whole target took 442 CPU s (438 s user and 4 s system, 287 s wall with two cores), measured with `/usr/bin/time make crossings` on 2026-12-23 at 03:39 UTC.
 
 ## Results
 
-All figures below are from the run `make crossings` of 2026-12-23 at 01:43 UTC, with no mismatch samples. The amplifier, followers and DAC are schematics with junction areas and estimated wire loads. The latch is its drawn layout, extracted, as in the sign-off configuration, and it loads the followers in the gain, loop and noise benches. Where a bench runs at several pad capacitances, the worst is given. Every bound was met at every crossing.
+All figures below are from the run `make crossings` of 2026-12-23 at 03:39 UTC, on the drawn latch with its bottom-plate switches at the array, with no mismatch samples. The amplifier, followers and DAC are schematics with junction areas and estimated wire loads. The latch is its drawn layout, extracted, as in the sign-off configuration, and it loads the followers in the gain, loop and noise benches. Where a bench runs at several pad capacitances, the worst is given. Every bound was met at every crossing.
 
 | Bench | Figure | Bound | ss_cold | ff_hot_low | ss_bcs | ff_wcs | Met |
 |---|---|---|---|---|---|---|---|
@@ -53,14 +53,15 @@ All figures below are from the run `make crossings` of 2026-12-23 at 01:43 UTC, 
 | dac | dac_step_mv | none | 1.244 | 1.244 | 1.244 | 1.244 | |
 | dac | baseline_error_mv | none | 0 | 0.0003 | 0 | 0.0007 | |
 | dac | code31_error_lsb | none | -0.0001 | 0.0001 | 0.0001 | 0.0007 | |
-| latch | step_mv | 0.9 mV | 0.48 | 0.52 | 0.48 | 0.60 | yes |
-| latch | delay_ns | none | 3.85 | 2.55 | 3.55 | 2.18 | |
+| latch | step_mv | 0.9 mV | 0.68 | 0.76 | 0.68 | 0.88 | yes |
+| latch | offset0_mv | none | 0.08 | 0.12 | 0.08 | 0.08 | |
+| latch | delay_ns | none | 3.5 | 2.2 | 3.2 | 1.9 | |
 
 The phase margin is set by the reset loop at every crossing, so both loop figures are equal. The lowest is 59.55 deg at ss_bcs, 3.6 deg below the worst sign-off corner. The bcs cap corner makes every cap_cmim 10% smaller, the amplifier's 1 pF load among them, so the reset loop crosses unity at 28.0 MHz against 25.0 MHz at ss_cold (300 fF), while the slow transistors leave the second pole where it was.
 
 The lowest gain, 2.230 mV/fC, is at ff_wcs and not at a sign-off corner. The wcs cap corner enlarges the 400 fF feedback capacitor, and at ff, 1.32 V and 85 C the amplifier has its least loop gain (39.7 dB at 300 fF with rst low). This leaves 0.030 mV/fC to the limit.
 
-The drawn latch trips off centre at every crossing. With both banks empty the bench reads an offset of +2.64 mV (ss_cold), +3.48 mV (ff_hot_low), +2.72 mV (ss_bcs) and +3.32 mV (ff_wcs) at the latch input, where the schematic read within 0.11 mV of zero. Its decision takes up to 3.85 ns (ss_cold), 0.7 ns more than the schematic. No row holds either figure directly, but the offset uses up trim range on one side and the delay adds to the latency row.
+The drawn latch trips within 0.12 mV of zero at every crossing with both banks empty. Its largest step, 0.88 mV, is at ff_wcs, 0.02 mV under the bound and half a code of the bench's search, where the sign-off corners reach 0.80 mV. The schematic latch had its largest step at the same crossing (0.882 mV, in the earlier run below), so the margin is thin there on either netlist. No crossing case is a row of its own, because none missed.
 
 ## Earlier run on the schematic latch
 

@@ -6,7 +6,7 @@
 
 **Fix.** The trim, range and latch decks now find each trip by successive approximation. A bench block, `benches/trip_search.sv`, runs in Icarus through d_cosim beside the calibration logic (trim) or as three searches (range, latch). It sets an 8-bit code, which a behavioural source in the bench turns into vref (trim), the amplifier-output stand-in (range) or the latch's differential input (latch). Each trial is held for two periods (trim) or three (range, latch, and the coarse untrimmed search of `make mc`), and only the decision of its last rising edge counts. Its own testbench (`make search-test`) checks known trips on both sides of the middle, at both ends of the span, and against a chain that lags by one or two periods. The decks start from their operating point, except the channel and power decks, which show power-up. The latency deck bisects the pulse phase, as the note "Latency bench did not reach the worst clock phase" describes, and its fixed phases run only with `phases=1` (`make corners`). The test cases of the channel bench run at 200 fF alone.
 
-The trim, range and latch decks also set `reltol=1e-3`, which halves their cost. Every figure that a row or a test case reads stayed the same to its printed resolution, at 1e-3 and at 1e-4 side by side. These runs were made on 2026-12-23 with the schematic latch; the 1e-4 runs are the same run folders rerun by hand without the deck's `.option` line.
+The trim, range, latch and channel decks also set `reltol=1e-3`, which halves the cost of the first three and cuts that of the channel deck by a third. Every figure that a row or a test case reads stayed the same to its printed resolution, at 1e-3 and at 1e-4 side by side. These runs were made on 2026-12-23 with the schematic latch; the 1e-4 runs are the same run folders rerun by hand without the deck's `.option` line.
 
 | Deck, point | Figure | reltol 1e-4 | reltol 1e-3 |
 |---|---|---|---|
@@ -19,12 +19,16 @@ The trim, range and latch decks also set `reltol=1e-3`, which halves their cost.
 | latch, tt | codes a, b, c | 127, 147, 108 | 127, 147, 108 |
 | latch, tt | step_mv | 0.8 | 0.8 |
 | latch, tt | delay_ns, power_uw | 2.02, 84.8 | 2.00, 84.6 |
+| channel, tt, 200 fF | trim codes, false_flags, hit_4fc, pulse_step_mv | 0/0, 0, 10, 9.6637 | 0/0, 0, 10, 9.6637 |
 
 The latch deck prints its delay to 0.1 ns and its power to 1 uW, the resolution at which both tolerances agree.
 
-| Deck | Runs at one corner in `signoff run` | CPU s a run, tt, before | CPU s a run, after |
+The cost of a run before and after, at one corner. The "before" column is the README's table of 2026-12-22 (schematic latch). The "after" column is taken from the run folders of `signoff run signoff/segcal.toml -j 8` and `signoff run signoff/latch.toml -j 8` of 2026-12-23, with the drawn latch extracted, which is heavier to simulate than its schematic.
+
+| Deck | Runs in a sign-off run | CPU s a run, before | CPU s a run, after |
 |---|---|---|---|
-| trim (schematic, ss 85 C) | 40 seeds at each of 2 temperatures (ss only) | 118 | 32 |
-| range (ss) | 2 (ss only) | 508 | 76 |
-| latch (tt) | 1 (the latch configuration: 2 temperatures at 3 corners) | 306 | 40 |
-| latency (tt, 200 fF) | 2 | 218 | 153 |
+| trim | 80 (ss) | 118 | 34 |
+| range | 2 (ss) | 508 | 115 |
+| latch | 6 (latch configuration) | 306 | 103 |
+| latency | 6 | 218 | 141 |
+| channel | 8 | 210 | 183 |
