@@ -31,7 +31,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
      - A 1.14 um square bank unit is under the MIM area rule (MIM.f), so no drawn latch could pass DRC.
      - serious
      - The unit is a 1.15 um square (1.32 um2, about 2.2 fF).
-     - every bank unit in ``cells/segcal_latch.spice``; DRC of the drawn latch when it exists
+     - every bank unit in ``cells/segcal_latch.spice``; DRC of the drawn latch in the latch configuration, clean in ``signoff run signoff/latch.toml`` of 2026-12-23
    * - 5
      - The noise budget stopped at amp_out. The kT/C of lightly loaded dac_out and follower outputs raised the noise at the latch input to two or more times the limit.
      - serious

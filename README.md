@@ -95,7 +95,16 @@ It runs four benches at a time and prints each bench's figures as it ends, in 5 
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The targets `scurve` and `datasheet` are not built yet and stop with an error.
 
-`make mc` runs the trim bench with `untrimmed=1`, which adds a coarse search of the offset before calibration (8 bits of 0.5 mV about vref), and the range bench at the same corner, and prints the table with `mk/mc_table.py`. MC_RESULTS
+`make mc` runs the trim bench with `untrimmed=1`, which adds a coarse search of the offset before calibration (8 bits of 0.5 mV about vref), and the range bench at the same corner, and prints the table with `mk/mc_table.py`. Its run with `make mc CORNER=ss VDD=1.08 SEEDS=40` of 2026-12-23 (7,440 CPU s, 30 minutes on 8 cores shared with a CI run) gave, on the drawn latch:
+
+| Temperature | Offset | Mean | Sigma | Worst |
+|---|---|---|---|---|
+| 0 C | before trim | -0.38 mV | 5.61 mV | 14.0 mV |
+| 0 C | after trim | -0.11 mV | 0.49 mV | -1.20 mV |
+| 85 C | before trim | -0.45 mV | 5.74 mV | 15.0 mV |
+| 85 C | after trim | -0.07 mV | 0.53 mV | 1.25 mV |
+
+The largest untrimmed offset, 15.0 mV at 85 C, lies well inside the trim range of 36.1 mV (0 C) and 37.3 mV (85 C) each way. The untrimmed offsets are read at 0.5 mV and the trimmed ones at 0.05 mV. The run with 200 seeds would take about 37,000 CPU s and has not been made; it is listed in `signoff/pending`.
 
 ## Run time
 
@@ -119,7 +128,7 @@ The table gives the CPU seconds of one run of each bench in the sign-off runs of
 | latch (latch configuration) | 6 | 103 | 100 |
 | logic | 1 | under 1 | no corner |
 
-A whole `.ci/run` on 2026-12-23 took CI_CPU, within the budget of 9,000 CPU s that lets a 2-core machine finish in its 120 minutes; `.ci/run` prints the CPU seconds of the build, the tests, each configuration and the total.
+A whole `.ci/run` on a clean clone with an empty HOME, on 2026-12-23, took 8,808 CPU s (build 4, tests 647, latch configuration 710, segcal configuration 7,447) against the budget of 9,000 CPU s that lets a 2-core machine finish in its 120 minutes. That run shared the 8 cores with a `make mc` run, which inflates CPU time. The same two sign-off runs made alone took 5,711 and 639 CPU s. `.ci/run` prints the CPU seconds of the build, the tests, each configuration and the total.
 
 ## Files
 
