@@ -5,8 +5,8 @@
 * clock buffer, clk -> clkb -> clkd
 XMC1N clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clkb drives 12 bank NAND gates and the second stage
 XMC1P clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XMC1N for equal edges
-XMC2N clkd clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clkd drives the tail and four precharge gates, about 25 fF
-XMC2P clkd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice XMC2N; clkd rises in about 60 ps
+XMC2N clkd clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clkd drives the tail and the four precharge gates
+XMC2P clkd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice XMC2N for equal edges
 
 * tail and input pair
 XMT tail clkd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long tail limits the start current so the pair stays near weak inversion, I/gm under 50 mV
@@ -14,13 +14,13 @@ XM1 p inp tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 XM2 n inn tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XM1
 
 * cross-coupled pair
-XM3 outp outn p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration; the latch bench decides in 3.3 ns at ss with 5 fF on hit
+XM3 outp outn p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration; the drawn latch decides in 3.5 to 3.8 ns at ss with 5 fF on hit (latch configuration, 2026-12-23)
 XM4 outn outp n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM3
 XM5 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XM3, enough to restore the high side
 XM6 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM5
 
 * precharge during clk low
-XM7 p clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ settles C0 and a full bank, 0.3 pF, to vdd by the next edge at ss; at 1 um a residue that followed the last decision was left
+XM7 p clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ settles C0, a full bank and the drawn wiring, about 0.33 pF, to vdd by the next edge at ss; at 1 um a residue that followed the last decision was left
 XM8 n clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM7
 XM9 outp clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outputs carry only gates, 1 um suffices
 XM10 outn clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM9
