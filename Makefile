@@ -17,8 +17,10 @@ SEEDS ?= 40
 include mk/cosim.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
-.PHONY: all tools typ corners signoff test pending mc scurve datasheet clean
+.PHONY: all tools typ corners signoff test pending mc datasheet clean
 
 all: cosim layout
 
@@ -66,7 +68,7 @@ pending:
 	@cat signoff/pending
 
 # Targets of later work
-scurve datasheet:
+datasheet:
 	@echo "error: make $@ is not built yet; it is listed in signoff/pending" >&2; exit 2
 
 clean:

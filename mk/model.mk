@@ -1,0 +1,1 @@
+# Model of the channel and its s-curve
