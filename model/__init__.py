@@ -1,0 +1,1 @@
+"""Segcal model"""
