@@ -2,10 +2,20 @@ Segcal channel from detector pulse to hit flag
 
 .param cdet=200f
 .param qhit=4f
-.param trel=352n
-.param tpulse=1350n
 .param qcal=0
-.param tcal=146n
+.param tcal=140n
+
+* release and reads
+* Release must wait for busy to fall and the DAC to settle (tsettle). Two
+* searches end at 280 ns, which the default allows, and a case with a longer
+* calibration moves trel (three searches end at 350 ns, four at 420 ns). The
+* reads after release and the pulse keep their phase to the first rising edge
+* after trel, so set trel 3 ns before an edge as the default does.
+.param trel=342n
+.param tsettle=55n
+.param tedge={25n+10n*ceil((trel-25n)/10n)}
+.param tpulse={tedge+995n}
+.param tstop={tpulse+125n}
 
 .param ramp=1
 .param vlo_shift=0
@@ -28,6 +38,11 @@ Rrst rst_s rst 1k
 .include cal_lines.inc
 .include cal_cosim.inc
 
+* constants for the control section, which sees no parameters
+Vk_check k_check 0 {trel-tsettle}
+Vk_edge k_edge 0 {tedge}
+Vk_pulse k_pulse 0 {tpulse}
+
 * detector: pad capacitance and a 10 ns pulse drawn from the pad
 Cdet pad 0 {cdet}
 Idet pad 0 pulse(0 {qhit/10n} {tpulse} 1n 1n 9n 1)
@@ -43,22 +58,31 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 * A relative tolerance of 1e-3 cuts the run time by a third; see the note on bench cost.
 .option reltol=1e-3
 
-.tran 0.1n 1475n
+.tran 0.1n {tstop}
 .save v(hit) v(cal_busy) v(xch.amp_out) v(xch.dac_out) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
-+ v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
++ v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5) v(k_check) v(k_edge) v(k_pulse)
 
 .control
 run
+let tcheck = v(k_check)[0]
+let tedge = v(k_edge)[0]
+let tpulse = v(k_pulse)[0]
+
+* stop unless calibration ended a DAC settling time before release
+meas tran busy_settled find v(cal_busy) at=$&tcheck
+if busy_settled gt 0.5
+  echo calibration was still busy tsettle before the release, so trel must move later
+  quit 1
+end
 
 * calibration result
-meas tran busy_end find v(cal_busy) at=350n
 let k = 0
 let code_p = 0
 let code_n = 0
 let weight = 1
 while k lt 6
-  meas tran bp find v(trimp$&k) at=340n
-  meas tran bn find v(trimn$&k) at=340n
+  meas tran bp find v(trimp$&k) at=$&tcheck
+  meas tran bn find v(trimn$&k) at=$&tcheck
   if bp gt 0.5
     let code_p = code_p + weight
   end
@@ -76,7 +100,7 @@ echo trim_n_code = $&code_n
 let flags = 0
 let k = 0
 while k lt 100
-  let tread = 363n + 10n * k
+  let tread = tedge + 8n + 10n * k
   meas tran hk find v(hit) at=$&tread
   if hk gt 0.5
     let flags = flags + 1
@@ -89,7 +113,7 @@ echo false_flags = $&flags
 let hits = 0
 let k = 0
 while k lt 10
-  let tread = 1383n + 10n * k
+  let tread = tpulse + 33n + 10n * k
   meas tran hk find v(hit) at=$&tread
   if hk gt 0.5
     let hits = hits + 1
@@ -97,8 +121,10 @@ while k lt 10
   let k = k + 1
 end
 echo hit_4fc = $&hits
-meas tran amp_step find v(xch.amp_out) at=1460n
-meas tran amp_base find v(xch.amp_out) at=1345n
+let tstep = tpulse + 110n
+let tbase = tpulse - 5n
+meas tran amp_step find v(xch.amp_out) at=$&tstep
+meas tran amp_base find v(xch.amp_out) at=$&tbase
 let step_mv = (amp_step - amp_base) * 1000
 echo pulse_step_mv = $&step_mv
 .endc

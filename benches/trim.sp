@@ -13,19 +13,21 @@ Segcal trimmed offset at the amplifier output
 * timeline
 * The bench starts from its operating point. With untrimmed=1 the search runs
 * first at the coarse step with one more period a trial, 24 cycles in all.
-* Calibration launches at the falling edge inside its start pulse and ends
-* 70 ns later, and the fine search follows.
+* Calibration launches at the falling edge inside its start pulse and takes two
+* to four searches of 70 ns. The logic starts the fine search in the cycle after
+* busy falls, and the run stops when that search ends, so tstop only bounds a
+* calibration of four searches. With cal=0 the fine search starts at tfine.
 .param tstart={25n+untrimmed*250n}
 .param tfine={tstart+90n}
-.param tstop={tfine+180n}
+.param tstop={tstart+480n}
 
 .include supply.inc
 .include cal_lines.inc
 .include trim_cosim.inc
 
-* search start, coarse then fine
+* search start, coarse, and fine without calibration
 Vsearch search_start 0 pwl(0 0 26n 0 26.05n {untrimmed*vdd} 36n {untrimmed*vdd} 36.05n 0
-+ {tfine} 0 {tfine+50p} {vdd} {tfine+10n} {vdd} {tfine+10.05n} 0)
++ {tfine} 0 {tfine+50p} {(1-cal)*vdd} {tfine+10n} {(1-cal)*vdd} {tfine+10.05n} 0)
 Vslow search_slow 0 pwl(0 {untrimmed*vdd} {tstart} {untrimmed*vdd} {tstart+50p} 0)
 Vscale scale 0 pwl(0 {coarse_lsb} {tstart} {coarse_lsb} {tstart+50p} {fine_lsb})
 
@@ -57,12 +59,13 @@ XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
 .option reltol=1e-3
 
 .tran 0.1n {tstop}
-.save v(hit) v(vref) v(search_busy) v(k_fine) v(k_coarse) v(k_start) v(k_untrimmed)
+.save v(hit) v(vref) v(search_busy) v(search_done) v(k_fine) v(k_coarse) v(k_start) v(k_untrimmed)
 + v(search0) v(search1) v(search2) v(search3) v(search4) v(search5) v(search6) v(search7)
 + v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
 
 .control
+stop when v(search_done) gt 0.9
 run
 let last = length(time) - 1
 
@@ -89,12 +92,19 @@ echo trim_n_code = $&code_n
 * search results
 * A search ends on the largest code that did not flag, so the trip is one code above it.
 * The code holds after busy falls, so the coarse result is read as calibration starts.
-if v(search_busy)[last] gt 0.5
-  echo the fine search did not finish
+* The run stops on the edge of done, while bit 0 may still move, so each bit is read against half its swing.
+if v(search_done)[last] lt 0.5
+  echo the fine search did not finish by tstop
   quit 1
 end
-let fine = v(search0)[last] + 2*v(search1)[last] + 4*v(search2)[last] + 8*v(search3)[last] + 16*v(search4)[last] + 32*v(search5)[last] + 64*v(search6)[last] + 128*v(search7)[last]
-let fine = floor(fine + 0.5)
+let fine = 0
+let weight = 1
+let k = 0
+while k lt 8
+  let fine = fine + weight * (v(search$&k)[last] gt 0.5)
+  let weight = weight * 2
+  let k = k + 1
+end
 echo trip_code = $&fine
 if fine eq 255
   echo no flag up to the top of the span

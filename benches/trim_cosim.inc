@@ -13,7 +13,7 @@ atrim_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 c
 + [cal_d_trimp0 cal_d_trimp1 cal_d_trimp2 cal_d_trimp3 cal_d_trimp4 cal_d_trimp5
 + cal_d_trimn0 cal_d_trimn1 cal_d_trimn2 cal_d_trimn3 cal_d_trimn4 cal_d_trimn5
 + cal_d_code0 cal_d_code1 cal_d_code2 cal_d_code3 cal_d_code4 cal_d_busy
-+ search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy]
++ search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]
 + trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_cosim.vvp"] delay=50p
 
@@ -28,7 +28,7 @@ atrim_drive [cal_d_trimp0 cal_d_trimp1 cal_d_trimp2 cal_d_trimp3 cal_d_trimp4 ca
 .model trim_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * Give the search code as 0 or 1 for the bench's own level source
-atrim_code [search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy]
-+ [search0 search1 search2 search3 search4 search5 search6 search7 search_busy]
+atrim_code [search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]
++ [search0 search1 search2 search3 search4 search5 search6 search7 search_busy search_done]
 + search_level
 .model search_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p

@@ -3,6 +3,7 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
+PYTHON ?= python3
 
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/segcal_cal_cosim.vvp
@@ -10,6 +11,8 @@ TRIM_VVP := $(COSIM_DIR)/trim_cosim.vvp
 SEARCH_VVP := $(COSIM_DIR)/search_cosim.vvp
 CAL_RTL := rtl/segcal_cal.sv
 CAL_FLAGS := -g2012 -Wall
+LOGIC_DIR := build/logic
+LOGIC_PARAMS ?= model/params/tt.json $(sort $(filter-out model/params/tt.json,$(wildcard model/params/*.json)))
 
 .PHONY: cosim logic reset-test cosim-smoke search-test icarus-tools
 
@@ -31,12 +34,15 @@ cosim: icarus-tools
 define run-cal-bench
 	@mkdir -p $(COSIM_DIR)
 	@echo "running tb/$(1).sv"
-	$(IVERILOG) $(CAL_FLAGS) -s $(1) -o $(COSIM_DIR)/$(1).vvp $(CAL_RTL) tb/$(1).sv
+	$(IVERILOG) $(CAL_FLAGS) -I $(LOGIC_DIR) -s $(1) -o $(COSIM_DIR)/$(1).vvp $(CAL_RTL) tb/$(1).sv
 	$(VVP) -n $(COSIM_DIR)/$(1).vvp
 endef
 
-# Run the self-checking bench, then the reset test
+# Write the chain model from the model's parameters, then run the self-checking bench and the reset test
 logic: icarus-tools
+	@mkdir -p $(LOGIC_DIR)
+	@rm -f $(LOGIC_DIR)/chain.svh
+	$(PYTHON) model/logic_chain.py $(LOGIC_PARAMS) --out $(LOGIC_DIR)/chain.svh
 	$(call run-cal-bench,segcal_cal_tb)
 	$(call run-cal-bench,segcal_cal_reset_tb)
 

@@ -5,7 +5,10 @@ module segcal_cal_tb;
 
   localparam real HalfPeriod = 5.0;
   localparam real HitDelay = 1.5;
-  localparam int  MaxCycles = 20;
+  localparam int  Decisions = 7;
+  localparam int  MaxSearches = 4;
+  localparam int  MaxCycles = Decisions * MaxSearches + 4;
+  localparam real NoiseSigmas = 4.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -18,44 +21,61 @@ module segcal_cal_tb;
   logic       busy;
 
   int failures = 0;
-  int misses = 0;
-  int decisions = 0;
-  int search_cycles = 0;
+  int noise_seed = 1;
+  int search_counts[1:MaxSearches];
 
   // Chain model
-  // The offset is v(inp) - v(inn) at the latch as seen by the decision, so a
-  // positive offset gives hit = 1. A unit on node p slows the inp side and
-  // moves the offset down, a unit on node n moves it up.
-  real offset_mv = 0.0;
-  real step_mv = 1.0;
-  real unit_ratio = 2.2 / 130.0;
-  real disturb_mv = 0.0;
-  bit  disturb_next = 1'b0;
-  bit  random_hits = 1'b0;
+  // The offset is v(inp) - v(inn) at the latch referred to amp_out, so a
+  // positive offset gives hit = 1. A unit on node p moves the offset down, a
+  // unit on node n moves it up, each by the model's bank law.
+  string       law_source;
+  string       law_corner;
+  real         unit_ratio;
+  real         noise_mv;
+  real         hit_mv;
+  real         shift_mv[0:63];
+  string       case_name;
+  real         offset_mv = 0.0;
+  logic [Decisions*MaxSearches-1:0] hits_up = '0;
+  logic [Decisions*MaxSearches-1:0] hits_down = '0;
+  bit          judged;
+  bit          random_hits = 1'b0;
+
+  `include "chain.svh"
+
+  // Reference search, run on the decisions that the bench delivers
+  int decision_count;
+  bit reference_side;
+  int reference_code;
+  int found[0:MaxSearches-1];
+  int finished;
+  bit reference_done;
+  int reference_load;
+  int trial_errors;
 
   segcal_cal dut (.*);
 
   always #(HalfPeriod) clk = ~clk;
 
-  function automatic real shift_mv(input int code);
-    return step_mv * code / (1.0 + unit_ratio * code);
-  endfunction
+  task automatic set_case(input string name, input real offset, input logic [Decisions*MaxSearches-1:0] up,
+                          input logic [Decisions*MaxSearches-1:0] down, input bit judge);
+    case_name = name;
+    offset_mv = offset;
+    hits_up = up;
+    hits_down = down;
+    judged = judge;
+  endtask
 
   function automatic real residue_mv(input logic [5:0] p, input logic [5:0] n);
-    return offset_mv - shift_mv(p) + shift_mv(n);
+    return offset_mv - shift_mv[p] + shift_mv[n];
   endfunction
 
-  // Find the code a search must reach on the given side
-  function automatic int best_code(input bit to_p);
-    int best = 0;
-    for (int k = 0; k < 64; k++) begin
-      if (to_p ? (offset_mv - shift_mv(k) > 0.0) : (offset_mv + shift_mv(k) <= 0.0)) best = k;
-    end
-    return best;
+  function automatic int signed_code(input logic [5:0] p, input logic [5:0] n);
+    return p != 0 ? int'(p) : -int'(n);
   endfunction
 
-  function automatic real largest_step_mv();
-    return shift_mv(1);
+  function automatic int magnitude(input int code);
+    return code < 0 ? -code : code;
   endfunction
 
   task automatic fail(input string what);
@@ -63,17 +83,78 @@ module segcal_cal_tb;
     $display("  FAIL at %.1f ns: %s", $realtime, what);
   endtask
 
-  // Decide at each rising edge
+  task automatic begin_reference();
+    decision_count = 0;
+    finished = 0;
+    reference_done = 1'b0;
+    reference_code = 0;
+    reference_side = 1'b0;
+    trial_errors = 0;
+  endtask
+
+  function automatic int larger(input int first, input int second);
+    return magnitude(first) >= magnitude(second) ? first : second;
+  endfunction
+
+  // Apply the rule to the searches finished so far
+  // Two successive codes within one step end calibration with the larger one.
+  // Four that never agree end it with the largest, the earliest on a tie.
+  task automatic close_search();
+    found[finished] = reference_side ? reference_code : -reference_code;
+    finished++;
+    if (finished > 1 && magnitude(found[finished-1] - found[finished-2]) <= 1) begin
+      reference_done = 1'b1;
+      reference_load = larger(found[finished-1], found[finished-2]);
+    end else if (finished == MaxSearches) begin
+      reference_done = 1'b1;
+      reference_load = found[0];
+      for (int i = 1; i < MaxSearches; i++) if (magnitude(found[i]) > magnitude(reference_load)) reference_load = found[i];
+    end
+  endtask
+
+  // Decide at each rising edge, and follow the search in the reference
   always @(posedge clk) begin
     real level;
-    level = residue_mv(trim_p, trim_n);
-    if (disturb_next) begin
-      level += disturb_mv;
-      disturb_next = 1'b0;
+    int  position;
+    int  trial;
+    bit  decision;
+
+    level = residue_mv(trim_p, trim_n) + noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+
+    if (busy === 1'b1) begin
+      position = decision_count % Decisions;
+
+      // Check the banks against the trial of the reference
+      trial = position == 0 ? 0 : reference_code | (1 << (Decisions - 1 - position));
+      if (reference_done || decision_count >= Decisions * MaxSearches) begin
+        fail($sformatf("decision %0d taken after the rule had ended the calibration", decision_count));
+      end else if ((reference_side ? trim_p : trim_n) !== 6'(trial) || (reference_side ? trim_n : trim_p) !== 6'd0) begin
+        if (trial_errors == 0)
+          fail($sformatf("search %0d decision %0d: trim_p %0d, trim_n %0d, the reference tries %0d on trim_%s",
+                         decision_count / Decisions + 1, position, trim_p, trim_n, trial, reference_side ? "p" : "n"));
+        trial_errors++;
+      end
+
+      if (hits_up[decision_count]) level += hit_mv;
+      if (hits_down[decision_count]) level -= hit_mv;
+      decision = level > 0.0;
+
+      if (position == 0) begin
+        reference_side = decision;
+        reference_code = 0;
+      end else if (decision == reference_side) begin
+        reference_code = trial;
+      end else begin
+        reference_code = trial & ~(1 << (Decisions - 1 - position));
+      end
+      if (position == Decisions - 1) close_search();
+      decision_count++;
+    end else begin
+      decision = level > 0.0;
     end
+
     if (random_hits) hit <= #(HitDelay) 1'($urandom);
-    else hit <= #(HitDelay) level > 0.0;
-    if (busy === 1'b1) decisions++;
+    else hit <= #(HitDelay) decision;
   end
 
   // Check that outputs move only while the latch precharges
@@ -81,69 +162,67 @@ module segcal_cal_tb;
     if ($time > 0 && clk === 1'b1 && rst_n === 1'b1) fail("an output changed while clk was high");
   end
 
-  // Check that the DAC is held at code 0 during the search
+  // Check that the DAC is held at code 0 during calibration
   always @(negedge clk) begin
     #0.2;
     if (busy === 1'b1 && dac_code !== 5'd0) fail($sformatf("dac_code %0d while busy", dac_code));
   end
 
-  // Run one search and judge it
-  task automatic search(input string name, input real offset, input real disturbance = 0.0,
-                        input bit may_miss = 1'b0, input bit hold_start = 1'b0);
-    bit  to_p;
-    int  want;
-    int  got;
+  // Run one calibration and judge it
+  task automatic calibrate(input bit hold_start = 1'b0);
+    int  cycles;
+    int  loaded;
     real residue;
+    real bound;
     bit  in_range;
-    bit  settled;
+    string codes;
 
-    offset_mv = offset;
-    disturb_mv = disturbance;
-    decisions = 0;
+    begin_reference();
 
     @(posedge clk);
     #1 start = 1'b1;
-    disturb_next = disturbance != 0.0;
 
     @(negedge clk);
     #0.1;
     if (busy !== 1'b1) fail("busy did not rise at the falling edge after start");
     if (!hold_start) start = 1'b0;
 
-    search_cycles = 0;
-    while (busy === 1'b1 && search_cycles < MaxCycles) begin
+    cycles = 0;
+    while (busy === 1'b1 && cycles < MaxCycles) begin
       @(negedge clk);
       #0.1;
-      search_cycles++;
+      cycles++;
     end
 
-    // Compare with the chain model
-    to_p = offset_mv + disturbance > 0.0;
-    got = trim_p != 0 ? int'(trim_p) : int'(trim_n);
-    want = best_code(to_p);
+    // Compare with the rule and the chain model
+    loaded = signed_code(trim_p, trim_n);
     residue = residue_mv(trim_p, trim_n);
-    in_range = offset_mv < shift_mv(63) && offset_mv > -shift_mv(63);
-    settled = residue <= largest_step_mv() && residue >= -largest_step_mv();
+    in_range = offset_mv < shift_mv[63] && offset_mv > -shift_mv[63];
+    // Allow the largest step and four sigma of noise, since a decision that
+    // close to its trip can go either way and the search then ends one code off
+    bound = shift_mv[1] + NoiseSigmas * noise_mv;
+    codes = "";
+    for (int i = 0; i < finished; i++) codes = {codes, $sformatf(" %0d", found[i])};
 
-    $display("%-22s offset %7.2f mV  trim_p %2d  trim_n %2d  residue %7.3f mV  %0d cycles, %0d decisions",
-             name, offset_mv, trim_p, trim_n, residue, search_cycles, decisions);
+    $display("  %-32s %7.2f mV  searches%-12s  trim_p %2d  trim_n %2d  residue %7.3f mV  %0d cycles",
+             case_name, offset_mv, codes, trim_p, trim_n, residue, cycles);
 
-    if (search_cycles != 7) fail($sformatf("search took %0d cycles, 7 expected", search_cycles));
-    if (decisions != 7) fail($sformatf("%0d decisions taken, 7 expected", decisions));
-    if (dac_code !== thr_code) fail($sformatf("dac_code %0d after the search, thr_code %0d", dac_code, thr_code));
+    if (finished >= 1 && finished <= MaxSearches) search_counts[finished]++;
+    if (busy !== 1'b0) fail($sformatf("busy still high after %0d cycles", cycles));
+    if (!reference_done) fail($sformatf("busy fell after %0d searches, before two agreed", finished));
+    if (cycles != Decisions * finished) fail($sformatf("%0d cycles for %0d searches", cycles, finished));
+    if (decision_count != Decisions * finished) fail($sformatf("%0d decisions for %0d searches", decision_count, finished));
+    if (trim_p != 0 && trim_n != 0) fail("both banks set");
+    if (reference_done && loaded != reference_load) fail($sformatf("code %0d loaded, the rule gives %0d", loaded, reference_load));
+    if (dac_code !== thr_code) fail($sformatf("dac_code %0d after calibration, thr_code %0d", dac_code, thr_code));
 
-    if (may_miss) begin
-      if (settled) $display("  passed although a miss is allowed here");
-      else begin
-        misses++;
-        $display("  expected miss: the single search can't recover a disturbed sign decision");
-      end
+    if (!judged) begin
+      $display("    residue not judged: hits in two or more searches can leave a wrong code");
+    end else if (in_range) begin
+      if (residue > bound || residue < -bound) fail($sformatf("residue %.3f mV beyond %.3f mV", residue, bound));
     end else begin
-      if (to_p && trim_n != 0) fail("trim_n set although the sign selects trim_p");
-      if (!to_p && trim_p != 0) fail("trim_p set although the sign selects trim_n");
-      if (got != want) fail($sformatf("code %0d, the model gives %0d", got, want));
-      if (in_range && !settled) fail("residue larger than one step");
-      if (!in_range) $display("  beyond the trim range, code %0d expected", want);
+      if (offset_mv > 0.0 && trim_p != 6'd63) fail("trim_p is not at full code beyond the range");
+      if (offset_mv < 0.0 && trim_n != 6'd63) fail("trim_n is not at full code beyond the range");
     end
   endtask
 
@@ -157,7 +236,7 @@ module segcal_cal_tb;
     repeat (cycles) @(negedge clk);
     #0.1;
     random_hits = 1'b0;
-    if (trim_p !== held_p || trim_n !== held_n) fail("the code moved after the search");
+    if (trim_p !== held_p || trim_n !== held_n) fail("the code moved after calibration");
     if (busy !== 1'b0) fail("busy rose without a start");
   endtask
 
@@ -170,68 +249,58 @@ module segcal_cal_tb;
     #2 rst_n = 1'b1;
     repeat (2) @(negedge clk);
     #0.1;
-    if (dac_code !== 0) fail("dac_code left 0 before any search");
+    if (dac_code !== 0) fail("dac_code left 0 before any calibration");
 
-    // Sweep offsets at the typical step law
-    $display("step law: %.2f mV first unit, Cu/C0 %.4f, range %.2f mV", step_mv, unit_ratio, shift_mv(63));
-    search("vlo 6 mV below", -6.0);
-    hold_check(12);
-    search("vlo 3 mV above", 3.0);
-    hold_check(12);
-    search("zero", 0.0);
-    search("small positive", 0.4);
-    search("small negative", -0.4);
-    search("mid positive", 17.3);
-    search("mid negative", -22.6);
-    search("range edge positive", 29.8);
-    search("range edge negative", -29.8);
-    search("beyond range positive", 45.0);
-    search("beyond range negative", -60.0);
-    search("start held high", 11.1, 0.0, 1'b0, 1'b1);
-    hold_check(12);
+    // Run every case at each corner's bank law
+    for (int law = 0; law < LawCount; law++) begin
+      load_law(law);
+      $display("%s law from %s: first unit %.3f mV, Cu/C0 %.4f, range %.2f mV, noise %.3f mV rms, hit %.2f mV",
+               law_corner, law_source, shift_mv[1], unit_ratio, shift_mv[63], noise_mv, hit_mv);
+      for (int number = 0; number < CaseCount; number++) begin
+        load_case(law, number);
+        calibrate();
+        if (number % 4 == 0) hold_check(10);
+      end
+    end
 
-    // Hold start low over a falling edge so the next rising edge counts
+    // Hold start high through a calibration
+    load_law(0);
+    load_case(0, 5);
+    case_name = {case_name, ", start held high"};
+    calibrate(1'b1);
+    hold_check(12);
     start = 1'b0;
     @(negedge clk);
-
-    // Repeat at a compressed step law
-    step_mv = 0.9;
-    unit_ratio = 2.2 / 100.0;
-    $display("step law: %.2f mV first unit, Cu/C0 %.4f, range %.2f mV", step_mv, unit_ratio, shift_mv(63));
-    search("vlo 6 mV below", -6.0);
-    search("vlo 3 mV above", 3.0);
-    search("mid positive", 14.7);
-    search("beyond range negative", -30.0);
-    step_mv = 1.0;
-    unit_ratio = 2.2 / 130.0;
 
     // Follow thr_code once calibrated
     thr_code = 5'd9;
     @(negedge clk);
     #0.1;
-    if (dac_code !== 5'd9) fail("dac_code did not follow thr_code after the search");
+    if (dac_code !== 5'd9) fail("dac_code did not follow thr_code after calibration");
     thr_code = 5'd4;
 
-    // Clear everything on reset during a search
-    offset_mv = -12.0;
+    // Clear everything on reset during calibration
+    load_case(0, 8);
+    begin_reference();
     @(posedge clk);
     #1 start = 1'b1;
-    repeat (4) @(negedge clk);
+    repeat (11) @(negedge clk);
     start = 1'b0;
     #2 rst_n = 1'b0;
     #0.1;
-    if (trim_p !== 0 || trim_n !== 0 || dac_code !== 0 || busy !== 0) fail("reset during the search left an output set");
-    else $display("reset during the search clears every output");
+    if (trim_p !== 0 || trim_n !== 0 || dac_code !== 0 || busy !== 0) fail("reset during calibration left an output set");
+    else $display("reset during calibration clears every output");
     repeat (2) @(negedge clk);
     #2 rst_n = 1'b1;
     @(negedge clk);
     #0.1;
-    if (dac_code !== 0) fail("dac_code left 0 after reset without a search");
+    if (dac_code !== 0) fail("dac_code left 0 after reset without calibration");
 
-    // Disturb the sign decision
-    search("hit on sign decision", -3.0, 5.0, 1'b1);
+    // Calibrate again after that reset
+    load_case(0, 15);
+    calibrate();
 
-    $display("expected misses = %0d", misses);
+    $display("calibrations that took 2, 3 and 4 searches: %0d, %0d, %0d", search_counts[2], search_counts[3], search_counts[4]);
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "segcal_cal testbench failed");
     $finish;
@@ -239,7 +308,7 @@ module segcal_cal_tb;
 
   // Bound the run
   initial begin
-    #20000;
+    #200000;
     fail("testbench timed out");
     $display("failures = %0d", failures);
     $fatal(1, "segcal_cal testbench timed out");
