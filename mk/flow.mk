@@ -1,1 +1,18 @@
 # Calibration logic through the OpenROAD flow
+
+FLOW_WORK := build/flow
+FLOW_DONE := $(FLOW_WORK)/logs/ihp-sg13g2/segcal_cal/base/6_report.json
+FLOW_INPUTS := rtl/segcal_cal.sv flow/run.sh flow/config.mk flow/segcal_cal.sdc \
+	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+
+.PHONY: flow flow-figures
+
+# Run the flow again whenever the RTL or a setting is newer than its metrics
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): $(FLOW_INPUTS)
+	flow/run.sh
+
+# Print the slack, route violations and cell area of the routed logic
+flow-figures: flow
+	$(PYTHON) flow/figures.py $(FLOW_WORK)
