@@ -22,7 +22,7 @@ include mk/flow.mk
 
 .PHONY: all tools typ corners signoff test pending mc datasheet clean
 
-all: cosim layout
+all: cosim layout model-cosim
 
 # Stop early when a tool or the kit is missing
 tools: icarus-tools

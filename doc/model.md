@@ -1,0 +1,102 @@
+# Channel model and s-curve
+
+The Python model in `model/segcal.py` predicts the hit efficiency of one pixel against its pulse charge, the s-curve. Its parameters are fitted at each corner from short block simulations, and its 50% point is compared with the threshold that a bisection of the pulse charge finds on the whole channel at the same corner. The comparison is the specification's model-agreement row (at most 0.3 fC at tt, ss and ff), and the model's threshold dispersion is its stretch row (at most 0.4 fC rms).
+
+A decision flags when the amplifier output, less the threshold that the DAC sets, is above zero:
+
+    gain * q + pedestal + residue - code * dac_step + noise > 0
+
+The residue is the offset that calibration leaves, referred to amp_out and positive when it favours a hit. It lies within one trim step on the side that calibration chose: in [0, trim_step) when the sign decision flagged and trim_p was used, and in (-trim_step, 0] for trim_n. The model takes it as uniform over that step and the noise as Gaussian, so the efficiency is the mean of Phi((gain q + pedestal + residue - code dac_step) / noise) over the residue, which has a closed form. The threshold of a pixel with a known residue is (code dac_step - residue - pedestal) / gain.
+
+| Function | Returns |
+|---|---|
+| `load_params(path)` | the parameters of one corner, refusing a missing file, a missing key or a value that is not a finite number |
+| `threshold_fc(p, code, residue_mv)` | the threshold at the pad for a given residue |
+| `efficiency(p, charge_fc, code, side)` | the hit probability, side +1 for trim_p and -1 for trim_n |
+| `fifty_percent_fc(p, code, side)`, `width_fc(p, code, side)` | the 50% point, and half the charge between the 16% and 84% points (sigma for a Gaussian s-curve) |
+| `dispersion_fc(p)` | trim_step / (sqrt(3) gain), the rms threshold of a population whose residues are uniform over one step either side |
+| `enc_fc(p)` | noise / gain |
+| `trim_shift_mv(p, code)`, `trim_range_mv(p)` | trim_step code / (1 + unit_ratio code), and its value at code 63 |
+
+You load the parameters of a corner with `from model import segcal` and `segcal.load_params("model/params/ss.json")`.
+
+## Parameters
+
+Each corner has one file in `model/params`, written by `make scurve` with a `generated_by` key that names the command, the run folder and its time. Every block deck includes the sign-off header and netlist of its corner, so the latch is its extraction and the other blocks are schematics.
+
+| Key | Meaning | Block run |
+|---|---|---|
+| corner, vdd, temp_c | where the block runs were made | |
+| gain_mv_per_fc | charge gain at amp_out | front end with the followers and latch as load, 200 fF, a 2 fC pulse |
+| pedestal_mv | step of amp_out when the reset switch opens, positive up | the same deck, a release without a pulse |
+| follower_gain | d(sfp - sfn) / d(amp_out - dac_out) | the same deck, from the pulse |
+| dac_step_mv | (dac_out at code 4 - dac_out at code 0) / 4 | DAC loaded by the follower pair |
+| trim_step_mv | one unit from an empty bank, at the latch input divided by follower_gain | latch alone, bench searches |
+| unit_ratio | Cu/C0 of the bank law, fitted so that the law meets the measured shift at code 63 | the same latch deck |
+| noise_mv | .noise of v(sfp, sfn) from 100 kHz to 1 GHz, divided by follower_gain | front end, 200 fF, reset open, DC point held by a 1 GH inductor |
+
+The front-end deck releases the amplifier twice with the edges of the bisection, once without and once with the pulse, and reads amp_out 55 ns after each release, the bisection's decision time. Gain and pedestal are therefore taken at the moment the latch decides. The amplifier has settled to within 0.2% of its final step by then.
+
+The latch deck drives one latch through 10 kOhm and 0.4 pF a side, as the followers do, and runs one 7-bit search of `benches/trip_search.sv` three times: with empty banks (20 uV steps), with one unit on bank p (20 uV steps) and with code 63 on bank p (0.4 mV steps). Each trip is one search code above the last code that did not flag, and a trip at either end of a span stops the bench.
+
+## Transistor threshold
+
+The channel deck holds the whole channel (`cells/segcal_channel.spice`) from its operating point, with thr_code 4 and 200 fF at the pad. The calibration logic `rtl/segcal_cal.sv` and a bench sequencer share one Icarus instance through d_cosim (`benches/scurve_cosim.sv`, `benches/scurve.inc`). The calibration's start pulse comes at 25 ns. The sequencer keeps the amplifier in reset until busy has fallen, and then runs seven trials of a 7-bit bisection of 0.02 fC a code from 1.0 fC (1.0 to 3.54 fC, about the 2 fC that code 4 is set for).
+
+| Step of a trial | Time from its start |
+|---|---|
+| reset held | 0 to 40 ns |
+| reset released (100 ps edge through 1 kOhm) | 40 ns |
+| pulse of the trial charge, 10 ns with 1 ns edges into the pad | 50 ns |
+| rising clock edge whose decision counts | 95 ns |
+| decision read, reset applied, next charge set | 100 ns |
+
+The threshold is the middle of the last code that did not flag and the code above it. The deck stops when the sequencer flags its end, and the bench checks that the first release came after busy fell, that each trial's code follows the decisions before it, that each pulse carried its nominal charge within 0.01 fC (from an ammeter in series with the pulse source), and that the DAC held code 4. Keep the deck's 0.1 ns time step: at 1 ns the threshold moved from 1.83 to 1.97 fC at tt, and the same deck with the ammeter stopped on a time step too small.
+
+The model's 50% point is taken on the side that calibration used, read from the bank that holds a code. When both banks end at code 0, the side is the sign decision of the last search, which the sequencer keeps as the last decision taken with both banks empty while busy is high.
+
+## Results
+
+From `make scurve` of 2026-12-23, 06:30 UTC (run folders `build/scurve/spec/scurve/CORNER`), on the drawn latch's extraction and the schematics of the other blocks:
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| gain_mv_per_fc | 2.470 | 2.246 | 2.736 |
+| pedestal_mv | -0.012 | -0.004 | -0.026 |
+| follower_gain | 0.978 | 0.952 | 0.982 |
+| dac_step_mv | 1.244 | 1.244 | 1.244 |
+| trim_step_mv (latch_step_mv at the latch input) | 0.777 (0.76) | 0.714 (0.68) | 0.815 (0.80) |
+| unit_ratio, trim_range_mv | 0.0030, 41.2 | 0.0030, 37.7 | 0.0027, 43.9 |
+| noise_mv, enc_fc | 0.275, 0.111 | 0.253, 0.113 | 0.317, 0.116 |
+| calibration codes, side | 0 / 0, trim_p | 0 / 0, trim_p | 1 on trim_p |
+| model 50% point | 1.863 fC | 2.059 fC | 1.680 fC |
+| transistor threshold | 1.830 fC | 2.170 fC | 1.770 fC |
+| threshold_error_fc (limit 0.3) | 0.033 | 0.111 | 0.090 |
+| transistor_residue_mv | 0.47 | 0.11 | 0.16 |
+| scurve_width_fc | 0.146 | 0.148 | 0.147 |
+| dispersion_fc (stretch limit 0.4) | 0.182 | 0.184 | 0.172 |
+| CPU s of the bench | 178 | 175 | 141 |
+
+The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.78, 0.71 and 0.82 mV on trim_p), and the error can reach trim_step / (2 gain), 0.15 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
+
+The CPU time of the bench divides into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 500 CPU s (`/usr/bin/time make scurve JOBS=2`). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
+
+The ss channel run of that folder was rerun by hand with its inner nodes saved. Calibration ran two searches, both with a flagged sign decision, and ended at 170 ns with both banks at code 0, so the side is trim_p. The first release came at 220 ns, and dac_out had settled at code 4 by the first deciding edge at 275 ns. amp_out stood at 350.111 mV before every release, within 1 uV from trial to trial. The trials went 2.28 (hit), 1.64, 1.96, 2.12 (no hit), 2.20 (hit), 2.16 (no hit) and 2.18 fC (hit), so the threshold lies between 2.16 and 2.18 fC. At those two charges sfp - sfn stood at +0.020 and +0.059 mV at the deciding edge. At 2.18 fC the latch and its SR latch took 4.15 ns from the edge to flag, against the 5 ns after which the sequencer and the calibration logic read hit. The DAC step at the clock edge, where the latch samples it, was 0.02 mV below its mean at ss, because the clocked latch kicks sfp, sfn and the nodes behind them every cycle.
+
+## Running it
+
+You fit the model at the three corners, copy the parameters to `model/params` and draw `doc/plots/scurve.png` with:
+
+```
+make scurve
+```
+
+It takes about 500 CPU s and 6 minutes with `JOBS=2`. The bench alone runs at one corner with `signoff sim signoff/segcal.toml scurve --corner ss --samples 0 --out build/scurve_ss`. With `--at blocks_only=1` it stops after the block fit and writes `params.json`, and with `--at gain_only=1` it runs the front-end deck alone. Any failed simulation, unread file or result outside its span stops the bench with a message and a non-zero exit.
+
+`tests/test_model.py` checks the equations against hand-computed and integrated cases, the readers against known and garbled inputs, the sequencer in Icarus (`tests/cases/scurve_sequencer_tb.sv`), and the planted fault of the feedback capacitor. That fault test runs the front-end deck on a patched copy of the project and on a clean one, and requires the gain to fall by the ratio of the two capacitors (1.259) within 3% and the model's 50% point to rise by the same ratio within 5%. The whole file takes about 15 CPU s, nearly all of it in that test.
+
+![S-curves](plots/scurve.png)
+
+## What the model leaves out
+
+The bank law is fitted at codes 1 and 63 only. The drawn bank's carries are not binary (see the note "Drawn trim banks were not binary through the load on their floating bottom plates"), so the step between two codes inside the bank can differ from trim_step_mv, and the fitted unit_ratio is small (about 0.003) because the upper bits weigh more than the law expects. The noise is an estimate from .noise, since ngspice has no periodic noise analysis and the transient bisection is noiseless. The DAC deck runs without a clock, so it gives the mean DAC step and misses the 0.02 to 0.03 mV by which the step at the clock edge differs (0.01 fC).
