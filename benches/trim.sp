@@ -9,6 +9,8 @@ Segcal trimmed offset at the amplifier output
 .param ramp=0
 .param thr_code=0
 .param trstn=10n
+.param qcal=0
+.param tcal=30n
 
 * timeline
 * The bench starts from its operating point. With untrimmed=1 the search runs
@@ -47,8 +49,9 @@ Vk_untrimmed k_untrimmed 0 {untrimmed}
 Vrst rst_s 0 {vdd}
 Rrst rst_s rst 1k
 
-* detector pad, no charge
+* detector pad, with a hit during calibration only when qcal is set
 Cdet pad 0 {cdet}
+Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 
 * channel
 XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk

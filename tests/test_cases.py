@@ -92,6 +92,8 @@ def test_case(path, results):
         print(f"{case['name']}: trim_p {code_p:g}, trim_n {code_n:g}, offset {offset:.3f} mV")
         checks.append((own > 0 and other == 0, f"code on bank {expect['bank']}"))
         checks.append((abs(offset) <= expect["offset_limit_mv"], f"offset {offset:.3f} mV"))
+        if "code" in expect:
+            checks.append((own == expect["code"], f"code {own:g} on bank {expect['bank']}, {expect['code']} expected"))
 
     # Every run of a channel case must meet the figure
     for name in ("hit_4fc", "false_flags"):
