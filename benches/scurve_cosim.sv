@@ -125,17 +125,17 @@ module scurve_cosim (
   );
 
   scurve_sequencer #(.BITS(7), .RESET(4), .WAIT(5)) sequencer (
-      .clk      (inputs[0]),
-      .rst_n    (inputs[1]),
-      .cal_busy (calibration[17]),
-      .hit      (inputs[3]),
-      .trim_p   ({calibration[5], calibration[4], calibration[3], calibration[2], calibration[1], calibration[0]}),
-      .trim_n   ({calibration[11], calibration[10], calibration[9], calibration[8], calibration[7], calibration[6]}),
+      .clk         (inputs[0]),
+      .rst_n       (inputs[1]),
+      .cal_busy    (calibration[17]),
+      .hit         (inputs[3]),
+      .trim_p      ({calibration[5], calibration[4], calibration[3], calibration[2], calibration[1], calibration[0]}),
+      .trim_n      ({calibration[11], calibration[10], calibration[9], calibration[8], calibration[7], calibration[6]}),
       .amp_released(amp_released),
-      .window   (window),
-      .charge   (charge),
-      .sign     (sign),
-      .done     (done)
+      .window      (window),
+      .charge      (charge),
+      .sign        (sign),
+      .done        (done)
   );
 
   always_comb begin
