@@ -67,9 +67,11 @@ test: tools all
 pending:
 	@cat signoff/pending
 
-# Targets of later work
-datasheet:
-	@echo "error: make $@ is not built yet; it is listed in signoff/pending" >&2; exit 2
+# Build the datasheet and its plots from the last sign-off run and make mc
+# It reruns the typical channel run to draw its waveforms, and sweeps the pad
+# capacitance with the gain and noise benches.
+datasheet: tools all layout-png
+	$(PYTHON) mk/datasheet.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

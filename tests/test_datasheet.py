@@ -1,0 +1,84 @@
+"""Readers of the datasheet generator, on small inputs written here."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "mk"))
+
+import datasheet  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Charge gain | at least 2.2, at most 2.8 | 2.2442 | mV/fC | ss cdet=300f | 2.2442 | 2.7407 | met on the schematic |
+| Trimmed threshold dispersion (model) | at most 0.4 |  | fC |  |  |  | not measured (stretch) |
+"""
+
+
+def test_summary_rows(tmp_path):
+    print("reading a two-row results table")
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = datasheet.read_summary(path)
+    assert [row["Row"] for row in rows] == ["Charge gain", "Trimmed threshold dispersion (model)"]
+    assert rows[0]["Worst"] == "2.2442" and rows[0]["Where"] == "ss cdet=300f"
+    assert rows[1]["Worst"] == ""
+
+
+def test_summary_garbled_fails(tmp_path):
+    print("a table line with a cell missing must fail")
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| Latency | at most 25 | 22.0 |\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_summary(path)
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_summary(tmp_path / "missing.md")
+
+
+def test_values(tmp_path):
+    print("reading values.csv, then one with a word for a number")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt cdet=100f,2.47281,mV/fC,schematic\ngain,ss cdet=300f,2.24418,mV/fC,schematic\n")
+    values = datasheet.read_values(path)
+    assert values["gain"] == [("tt cdet=100f", 2.47281, "mV/fC"), ("ss cdet=300f", 2.24418, "mV/fC")]
+    path.write_text("row,where,value,unit,netlist\ngain,tt,high,mV/fC,schematic\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_values(path)
+    path.write_text("name,value\ngain,2.4\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_values(path)
+
+
+def test_sweep(tmp_path):
+    print("reading a sweep over pad capacitance, unordered, and one with a log that lacks its figure")
+    for corner, cdet, gain in (("ss", 300, 2.24), ("ss", 100, 2.25), ("tt", 200, 2.47)):
+        folder = tmp_path / "spec" / "gain" / f"{corner}_cdet_{cdet}f"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"gain_mv_per_fc      =  {gain}\n")
+    found = datasheet.sweep(tmp_path, "gain", "gain_mv_per_fc")
+    assert found == {"ss": [(100.0, 2.25), (300.0, 2.24)], "tt": [(200.0, 2.47)]}
+    (tmp_path / "spec" / "gain" / "tt_cdet_200f" / "run.log").write_text("no figure here\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.sweep(tmp_path, "gain", "gain_mv_per_fc")
+
+
+def test_wrdata(tmp_path):
+    print("reading wrdata columns, and a file with a short line")
+    path = tmp_path / "channel.dat"
+    path.write_text("0 0.1 0 1.2\n1e-9 0.2 1e-9 0\n")
+    columns = datasheet.read_wrdata(path, ["amp_out", "hit"])
+    assert columns["amp_out"] == ([0.0, 1e-9], [0.1, 0.2])
+    assert columns["hit"] == ([0.0, 1e-9], [1.2, 0.0])
+    path.write_text("0 0.1 0\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_wrdata(path, ["amp_out", "hit"])
+
+
+def test_pending(tmp_path):
+    print("listing pending rows, and an empty list")
+    path = tmp_path / "pending"
+    path.write_text("mc_200   the 200-seed run has not been made\n")
+    assert "- `mc_200`: the 200-seed run has not been made" in datasheet.pending_text(path)
+    path.write_text("\n")
+    assert datasheet.pending_text(path).startswith("Nothing is open")
