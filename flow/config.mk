@@ -10,11 +10,16 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/segcal_cal.sv
 export SDC_FILE = $(FLOW_DIR)/segcal_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Keep each segcal_select as a module, so that hit stays at the last gate before its register
+export SYNTH_HIERARCHICAL = 1
+
 # Time both Liberty corners in every repair
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
+# Repair setup past zero, because hit has only about 1 ns to its registers
+export SETUP_SLACK_MARGIN = 0.3
 
 # Floorplan
 export CORE_UTILIZATION = 40

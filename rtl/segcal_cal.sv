@@ -19,133 +19,200 @@ module segcal_cal (
     BITS
   } phase_t;
 
-  phase_t            phase;
-  logic              start_last;
-  logic              calibrated;
-  logic              side;
-  logic [5:0]        probe;
-  logic [1:0]        searches;
-  logic signed [6:0] recent;
-  logic signed [6:0] largest;
+  // A code is signed by its bank: k units on trim_p is +k, on trim_n it is -k
+  typedef struct packed {
+    logic       side;
+    logic [5:0] units;
+  } code_t;
 
-  logic              launch;
-  logic              keep;
-  logic              last_bit;
-  logic [5:0]        bank;
-  logic [5:0]        bank_next;
-  logic signed [6:0] found;
-  logic signed [7:0] difference;
-  logic              agree;
-  logic signed [6:0] load_code;
-  logic [5:0]        load_p;
-  logic [5:0]        load_n;
+  // Registers that the decision can change
+  typedef struct packed {
+    phase_t     phase;
+    logic       calibrated;
+    logic       busy;
+    logic       side;
+    logic [5:0] trim_p;
+    logic [5:0] trim_n;
+    logic [4:0] dac_code;
+    code_t      recent;
+  } decided_t;
 
-  // Signed codes: k on trim_p is +k, k on trim_n is -k
-  function automatic logic [5:0] magnitude(input logic signed [6:0] code);
-    return code < 0 ? 6'(-code) : 6'(code);
+  typedef struct packed {
+    decided_t   decided;
+    logic [5:0] probe;
+    logic [1:0] searches;
+    code_t      largest;
+  } state_t;
+
+  state_t   state;
+  state_t   after_high;
+  state_t   after_low;
+  state_t   state_next;
+  decided_t decided_high;
+  decided_t decided_low;
+  decided_t chosen;
+  logic     start_last;
+  logic     launch;
+
+  // Check that two codes differ by one step at most
+  // Codes on opposite banks are that close only as 0 and 1.
+  function automatic logic near(input code_t first, input code_t second);
+    logic signed [6:0] difference;
+    difference = $signed({1'b0, first.units}) - $signed({1'b0, second.units});
+    if (first.side == second.side) return difference >= -7'sd1 && difference <= 7'sd1;
+    return (first.units == 6'd0 && second.units <= 6'd1) || (second.units == 6'd0 && first.units <= 6'd1);
   endfunction
 
-  function automatic logic signed [6:0] larger(input logic signed [6:0] first, input logic signed [6:0] second);
-    return magnitude(first) >= magnitude(second) ? first : second;
+  function automatic code_t larger(input code_t first, input code_t second);
+    return first.units >= second.units ? first : second;
   endfunction
 
-  // Decode the current decision
-  assign bank      = side ? trim_p : trim_n;
-  assign launch    = start && !start_last && phase == IDLE;
-  assign keep      = hit == side;
-  assign last_bit  = probe[0];
-  assign bank_next = (keep ? bank : bank & ~probe) | (probe >> 1);
-  assign found     = side ? $signed({1'b0, bank_next}) : -$signed({1'b0, bank_next});
+  // Next state for one value of the decision
+  function automatic state_t advance(input state_t now, input logic decision, input logic begin_search,
+                                     input logic [4:0] threshold);
+    state_t     next;
+    logic       keep;
+    logic [5:0] bank;
+    logic [5:0] bank_next;
+    code_t      found;
+    logic       agree;
+    code_t      loaded;
 
-  // Compare the finished search with the one before
-  assign difference = found - recent;
-  assign agree      = searches != 2'd0 && difference >= -8'sd1 && difference <= 8'sd1;
+    next      = now;
+    keep      = decision == now.decided.side;
+    bank      = now.decided.side ? now.decided.trim_p : now.decided.trim_n;
+    bank_next = (keep ? bank : bank & ~now.probe) | (now.probe >> 1);
+    found     = {now.decided.side, bank_next};
 
-  // Load the larger of two codes that agree, or the largest of four that never did
-  // A code n steps short of the right one leaves n to n + 1 steps of offset, and
-  // one n steps past it leaves n - 1 to n, so a doubtful choice takes the larger.
-  assign load_code = agree ? larger(found, recent) : larger(largest, found);
-  assign load_p    = load_code > 0 ? magnitude(load_code) : '0;
-  assign load_n    = load_code < 0 ? magnitude(load_code) : '0;
+    // Compare the finished search with the one before
+    agree = now.searches != 2'd0 && near(found, now.decided.recent);
+
+    // Load the larger of two codes that agree, or the largest of four that never did
+    // A code n steps short of the right one leaves n to n + 1 steps of offset, and
+    // one n steps past it leaves n - 1 to n, so a doubtful choice takes the larger.
+    loaded = agree ? larger(found, now.decided.recent) : larger(now.largest, found);
+
+    case (now.decided.phase)
+      IDLE: begin
+        if (begin_search) begin
+          next.decided.phase      = SIGN;
+          next.decided.calibrated = 1'b0;
+          next.decided.busy       = 1'b1;
+          next.decided.side       = 1'b0;
+          next.decided.trim_p     = '0;
+          next.decided.trim_n     = '0;
+          next.decided.dac_code   = '0;
+          next.decided.recent     = '0;
+          next.searches           = '0;
+          next.largest            = '0;
+        end else if (now.decided.calibrated) begin
+          next.decided.dac_code = threshold;
+        end
+      end
+
+      // Take the sign with both banks empty, then try the MSB
+      // The last search joins the largest code here, a cycle late, so that this
+      // comparison stays off the decision.
+      SIGN: begin
+        next.decided.phase  = BITS;
+        next.decided.side   = decision;
+        next.decided.trim_p = decision ? 6'b100000 : '0;
+        next.decided.trim_n = decision ? '0 : 6'b100000;
+        next.probe          = 6'b100000;
+        next.largest        = larger(now.largest, now.decided.recent);
+      end
+
+      // Keep or clear the bit under test, then try the next one
+      BITS: begin
+        if (!now.probe[0]) begin
+          next.probe = now.probe >> 1;
+          if (now.decided.side) next.decided.trim_p = bank_next;
+          else next.decided.trim_n = bank_next;
+        end else begin
+          next.probe          = '0;
+          next.searches       = now.searches + 2'd1;
+          next.decided.recent = found;
+
+          // Load the code and end calibration
+          if (agree || now.searches == 2'd3) begin
+            next.decided.phase      = IDLE;
+            next.decided.calibrated = 1'b1;
+            next.decided.busy       = 1'b0;
+            next.decided.dac_code   = threshold;
+            next.decided.trim_p     = loaded.side ? loaded.units : '0;
+            next.decided.trim_n     = loaded.side ? '0 : loaded.units;
+
+          // Search again from empty banks
+          end else begin
+            next.decided.phase  = SIGN;
+            next.decided.trim_p = '0;
+            next.decided.trim_n = '0;
+          end
+        end
+      end
+
+      default: next.decided.phase = IDLE;
+    endcase
+
+    return next;
+  endfunction
+
+  // Work out both outcomes of the decision from registers alone
+  // hit settles only about 1 ns before the falling edge at the slow corner, so it
+  // must reach each register through nothing but the final selection below.
+  assign launch     = start && !start_last && state.decided.phase == IDLE;
+  assign after_high = advance(state, 1'b1, launch, thr_code);
+  assign after_low  = advance(state, 1'b0, launch, thr_code);
+
+  // Let hit pick the decided registers
+  // The flow keeps segcal_select as a module of its own, so that synthesis cannot
+  // fold hit back into the next-state logic.
+  assign decided_high = after_high.decided;
+  assign decided_low  = after_low.decided;
+
+  for (genvar i = 0; i < $bits(decided_t); i++) begin : pick
+    segcal_select bit_select (
+        .select(hit),
+        .high  (decided_high[i]),
+        .low   (decided_low[i]),
+        .chosen(chosen[i])
+    );
+  end
+
+  // Take the other registers from either outcome, since they do not depend on the decision
+  always_comb begin
+    state_next         = after_low;
+    state_next.decided = chosen;
+  end
 
   // Search sequence
   // Every register moves on the falling edge, so a new trim settles while the
   // latch precharges and hit still holds the decision of the last rising edge.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase         <= IDLE;
-      start_last    <= 1'b0;
-      calibrated    <= 1'b0;
-      side          <= 1'b0;
-      trim_p        <= '0;
-      trim_n        <= '0;
-      probe         <= '0;
-      searches      <= '0;
-      recent        <= '0;
-      largest       <= '0;
-      busy          <= 1'b0;
-      dac_code      <= '0;
+      state      <= '0;
+      start_last <= 1'b0;
     end else begin
+      state      <= state_next;
       start_last <= start;
-
-      case (phase)
-        IDLE: begin
-          if (launch) begin
-            phase         <= SIGN;
-            calibrated    <= 1'b0;
-            side          <= 1'b0;
-            trim_p        <= '0;
-            trim_n        <= '0;
-            searches      <= '0;
-            largest       <= '0;
-            busy          <= 1'b1;
-            dac_code      <= '0;
-          end else if (calibrated) begin
-            dac_code <= thr_code;
-          end
-        end
-
-        // Take the sign with both banks empty, then try the MSB
-        SIGN: begin
-          phase  <= BITS;
-          side   <= hit;
-          trim_p <= hit ? 6'b100000 : '0;
-          trim_n <= hit ? '0 : 6'b100000;
-          probe  <= 6'b100000;
-        end
-
-        // Keep or clear the bit under test, then try the next one
-        BITS: begin
-          if (!last_bit) begin
-            probe <= probe >> 1;
-            if (side) trim_p <= bank_next;
-            else trim_n <= bank_next;
-
-          // Load the code and end calibration
-          end else if (agree || searches == 2'd3) begin
-            phase      <= IDLE;
-            probe      <= '0;
-            calibrated <= 1'b1;
-            busy       <= 1'b0;
-            dac_code   <= thr_code;
-            trim_p     <= load_p;
-            trim_n     <= load_n;
-
-          // Keep the code and search again from empty banks
-          end else begin
-            phase         <= SIGN;
-            probe         <= '0;
-            searches      <= searches + 2'd1;
-            recent        <= found;
-            largest       <= larger(largest, found);
-            trim_p        <= '0;
-            trim_n        <= '0;
-          end
-        end
-
-        default: phase <= IDLE;
-      endcase
     end
   end
+
+  assign trim_p   = state.decided.trim_p;
+  assign trim_n   = state.decided.trim_n;
+  assign dac_code = state.decided.dac_code;
+  assign busy     = state.decided.busy;
+
+endmodule
+
+// Decision select
+module segcal_select (
+    input  logic select,
+    input  logic high,
+    input  logic low,
+    output logic chosen
+);
+
+  assign chosen = select ? high : low;
 
 endmodule

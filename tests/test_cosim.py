@@ -20,5 +20,5 @@ def test_search_through_d_cosim():
     assert values["trim_n"] == 6
     assert values["dac_code"] == 4
     assert values["busy"] == 0
-    assert values["search_cycles"] == 7
+    assert values["search_cycles"] == 14
     assert abs(values["residue_mv"]) < 1.0

@@ -42,7 +42,7 @@ acmp_out [cmp_q] [hit] cmp_drive
 save v(cal_clk) v(cal_busy) v(cal_trimp0) v(cal_trimp1) v(cal_trimp2) v(cal_trimp3) v(cal_trimp4) v(cal_trimp5)
 + v(cal_trimn0) v(cal_trimn1) v(cal_trimn2) v(cal_trimn3) v(cal_trimn4) v(cal_trimn5)
 + v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3) v(cal_code4) v(diff)
-tran 20p 140n
+tran 20p 200n
 
 * Read the codes at the end of the run
 let last = length(time) - 1
