@@ -50,8 +50,8 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
    * - 8
      - A 4 fC hit during calibration lifts amp_out by about 5 mV through the reset switch. On the sign decision it puts the bank on the wrong side.
      - minor
-     - The complete logic repeats the search and accepts a code only when two successive searches agree within one step. Not built yet.
-     - listed miss ``repeated_search`` in ``signoff/pending``; the logic testbench prints the case as an expected miss
+     - The complete logic repeats the search and accepts a code only when two successive searches agree within one step, four searches at most.
+     - the logic testbench's cases with a hit on the sign decision and on the last decision of either search, on both banks, with the chain taken from the model; ``tests/cases/trim_hit_on_sign.toml`` (40 fC on the first sign decision, which the single search loses); ``tests/cases/channel_hit_on_sign.toml`` and ``channel_hit_on_last.toml`` (4 fC, which passes with either logic, see L11)
    * - 9
      - At the slow corner the plan's bank (Cu 2.2 fF, C0 130 fF, I/gm 50 mV) reaches only about 19 to 26 mV of range, against 30 mV budgeted. About 1% of pixels could not be trimmed, and no row measured the range.
      - serious
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
      - Two searches that differ by one step can leave almost 2 mV of offset, when a hit moves the last decision of either search.
      - serious
      - When two accepted searches differ by one step, the code of larger magnitude is loaded, which keeps the residue within one step. A hit on the last decision joins the calibration cases.
-     - not built yet: listed with finding 8 under ``repeated_search`` in ``signoff/pending``
+     - the logic testbench's one-step cases; ``tests/cases/trim_hit_on_last.toml`` (40 fC on the last decision of the first search, which leaves it one step short; the single search loads that code)
 
 Review of the first landing
 ---------------------------
@@ -132,3 +132,19 @@ The first landing, with the whole channel on the schematic, was read again and C
      - serious
      - Each bit's switch pair sits at the array under its plate line, so only the gate lines run from the driver slices, and each bit's plates are joined by Metal5 bridges. The fixed load fell to 1.3 fF on bit 0 and 10.5 fF on bit 5. The carry from code 7 to 8 still moves the trip by 1.75 unit steps, where the others stay under 1.3.
      - offset row; rows ``channel_trim_hit`` and ``channel_trim_quiet``; the note "Drawn trim banks were not binary through the load on their floating bottom plates"
+   * - L11
+     - The channel cases with a 4 fC hit on the sign decision and on the last decision passed with the single search too. On the transistors the hit moves amp_out by under 1 mV at tt (-0.46 and +1.73 mV at ss), not the 4.9 mV that finding 8 estimated, so these cases never tested the repeated search.
+     - serious
+     - The two cases stay. Two calibration cases on the trim deck use the 40 fC hit of finding 8, with vlo below vref so that calibration must trim, and expect the bank, the code of the undisturbed run and the offset. Both fail with the single search and pass with the repeated one.
+     - ``tests/cases/trim_hit_on_sign.toml``, ``tests/cases/trim_hit_on_last.toml``; the note "A 4 fC hit during calibration did not disturb it"
+   * - L12
+     - The first repeated search put its comparison of two searches behind hit, which reaches the logic about 4 ns after the rising edge and leaves about 1 ns before the falling edge. The flow gave -2.50 ns of setup slack at the slow corner.
+     - serious
+     - The logic works out its next state for both values of hit from its registers and lets hit pick one in ``segcal_select``, which synthesis keeps as a module of its own. The largest code of the searches is taken in a cycle late.
+     - rows ``setup_slack``, ``hold_slack`` and ``route_violations`` on the flow bench
+   * - L13
+     - Near its trip the latch and its SR latch took 4.0 to 4.2 ns at ss from the clock edge to flag (0.06 to 0.1 mV of overdrive, in the s-curve bench's bisection), against the 5 ns after which the logic reads hit. A smaller overdrive is read late.
+     - minor
+     - None. A decision that is read late had less overdrive than the 0.06 mV that took 4.15 ns, far inside one trim step (0.7 mV at ss), so it acts like noise on that one decision, which the repeated search absorbs.
+     - the s-curve bench at ss (row ``model_agreement``); the page "Channel model and s-curve"
+
