@@ -103,6 +103,22 @@ def read_verdict(report):
     return data["verdict"], datetime.datetime.fromtimestamp(report.stat().st_mtime).date().isoformat()
 
 
+MEASURED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def measured(log):
+    """Figures of a run log, meas lines with their wide spacing included; the last value of each name."""
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = MEASURED.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                found[match[1]] = math.nan
+    return found
+
+
 def sweep(folder, bench, name):
     """{corner: [(cdet_fF, value)]} from the run logs of a signoff sim sweep over cdet."""
     found = {}
@@ -113,7 +129,7 @@ def sweep(folder, bench, name):
         match = re.match(r"(tt|ss|ff)_.*cdet_(\d+)f", log.parent.name)
         if not match:
             raise DataError(f"{log.parent.name}: no corner and cdet in the folder name")
-        values = figures(log)
+        values = measured(log)
         if name not in values or not math.isfinite(values[name]):
             raise DataError(f"{log}: no number for {name}")
         found.setdefault(match[1], []).append((float(match[2]), values[name]))

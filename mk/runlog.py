@@ -3,7 +3,7 @@
 import math
 import re
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 def figures(log):
