@@ -103,20 +103,8 @@ def read_verdict(report):
     return data["verdict"], datetime.datetime.fromtimestamp(report.stat().st_mtime).date().isoformat()
 
 
+# meas prints its figures with wide spacing about the equals sign
 MEASURED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def measured(log):
-    """Figures of a run log, meas lines with their wide spacing included; the last value of each name."""
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = MEASURED.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                found[match[1]] = math.nan
-    return found
 
 
 def sweep(folder, bench, name):
@@ -129,7 +117,7 @@ def sweep(folder, bench, name):
         match = re.match(r"(tt|ss|ff)_.*cdet_(\d+)f", log.parent.name)
         if not match:
             raise DataError(f"{log.parent.name}: no corner and cdet in the folder name")
-        values = measured(log)
+        values = figures(log, MEASURED)
         if name not in values or not math.isfinite(values[name]):
             raise DataError(f"{log}: no number for {name}")
         found.setdefault(match[1], []).append((float(match[2]), values[name]))
