@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIG := signoff/segcal.toml
 BENCHES := gain loop noise channel trim latency power linearity latch dac range memory
 JOBS ?= $(shell nproc)
@@ -10,6 +11,26 @@ CORNER ?= ss
 VDD ?= 1.08
 TEMP ?= 0,85
 SEEDS ?= 40
+MC_DIR := build/mc
+
+# Check the settings of make mc before any rule runs, so that a bad one leaves earlier results alone
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+  ifeq ($(filter $(CORNER),tt ss ff),)
+    $(error CORNER=$(CORNER) is not one of tt ss ff)
+  endif
+  ifeq ($(shell echo '$(SEEDS)' | grep -Ex '[1-9][0-9]{0,3}'),)
+    $(error SEEDS=$(SEEDS) is not a whole number from 1 to 9999)
+  endif
+  ifeq ($(shell echo '$(JOBS)' | grep -Ex '[1-9][0-9]{0,2}'),)
+    $(error JOBS=$(JOBS) is not a whole number from 1 to 999)
+  endif
+  ifeq ($(shell $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.08 <= v <= 1.32)' '$(VDD)' 2>/dev/null && echo ok),)
+    $(error VDD=$(VDD) is not a supply from 1.08 to 1.32 V)
+  endif
+  ifeq ($(shell $(PYTHON) -c 'import sys; t = [float(x) for x in sys.argv[1].split(",")]; sys.exit(not t or not all(0 <= x <= 85 for x in t))' '$(TEMP)' 2>/dev/null && echo ok),)
+    $(error TEMP=$(TEMP) is not a list of temperatures from 0 to 85 C, such as 0,85)
+  endif
+endif
 
 # The included files hold rules of their own, so name the default goal here
 .DEFAULT_GOAL := all
@@ -30,16 +51,20 @@ tools: icarus-tools
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: no ihp-sg13g2 models under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@command -v $(NGSPICE) >/dev/null 2>&1 || { echo "error: $(NGSPICE) not found; ngspice 45 with XSPICE is needed" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "error: $(SIGNOFF) not found; the sign-off command must be installed" >&2; exit 1; }
+	@command -v $(KLAYOUT) >/dev/null 2>&1 || { echo "error: $(KLAYOUT) not found; KLayout is needed for the layout's picture and for sign-off's DRC" >&2; exit 1; }
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, scipy, matplotlib or pytest; install requirements.txt with pip" >&2; exit 1; }
 
 # Run the whole channel and every bench at the typical corner, without mismatch
 # Four benches run at a time, two runs each, and each prints its figures as it ends.
+# A bench that misses a row does not stop the others; the table at the end gives the verdict.
 typ: tools all
 	@echo "running $(BENCHES) at tt without mismatch, in build/typ"
 	@$(MAKE) --no-print-directory -j 4 $(addprefix typ-,$(BENCHES))
+	@$(PYTHON) -m scripts.typ_table build/typ $(BENCHES)
 
 typ-%:
 	@echo "running $* at tt"
-	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 2 --out build/typ/$*
+	-@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 2 --out build/typ/$*
 
 # Run every bench at slow, typical and fast, the latency bench with its fixed phases too
 corners: tools all
@@ -47,12 +72,17 @@ corners: tools all
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt,ss,ff --samples 0 --at phases=1 -j $(JOBS) --out build/corners
 
 # Offset of each seed before and after trim, with the trim range at the same corner
+# The run writes into a folder of its own, which replaces the last results only once it has ended.
+# A seed that misses the offset row does not stop it; the table reads every run and fails on one with no figure.
 mc: tools all
-	@echo "running the trim bench for $(SEEDS) seeds at $(CORNER), $(VDD) V, $(TEMP) C, in build/mc"
-	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at untrimmed=1 --samples $(SEEDS) -j $(JOBS) --out build/mc/trim
+	@rm -rf $(MC_DIR).new
+	@echo "running the trim bench for $(SEEDS) seeds at $(CORNER), $(VDD) V, $(TEMP) C, in $(MC_DIR).new"
+	-$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at untrimmed=1 --samples $(SEEDS) -j $(JOBS) --out $(MC_DIR).new/trim
 	@echo "running the range bench at $(CORNER), $(VDD) V, $(TEMP) C"
-	$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 -j $(JOBS) --out build/mc/range
-	$(PYTHON) mk/mc_table.py build/mc
+	-$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 -j $(JOBS) --out $(MC_DIR).new/range
+	$(PYTHON) -m scripts.mc_table $(MC_DIR).new
+	@rm -rf $(MC_DIR) && mv $(MC_DIR).new $(MC_DIR)
+	@echo "results in $(MC_DIR)"
 
 # Sign off, whole
 signoff: tools all
@@ -71,7 +101,7 @@ pending:
 # It reruns the typical channel run to draw its waveforms, and sweeps the pad
 # capacitance with the gain and noise benches.
 datasheet: tools all layout-png
-	$(PYTHON) mk/datasheet.py --jobs $(JOBS)
+	$(PYTHON) -m scripts.datasheet --jobs $(JOBS)
 
 clean:
 	rm -rf build

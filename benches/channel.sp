@@ -6,13 +6,14 @@ Segcal channel from detector pulse to hit flag
 .param tcal=140n
 
 * release and reads
-* Release must wait for busy to fall and the DAC to settle (tsettle). Two
-* searches end at 280 ns, which the default allows, and a case with a longer
-* calibration moves trel (three searches end at 350 ns, four at 420 ns). The
-* reads after release and the pulse keep their phase to the first rising edge
-* after trel, so set trel 3 ns before an edge as the default does.
-.param trel=342n
-.param tsettle=55n
+* Release must wait for busy to fall and the DAC to settle. tsettle is 1.5 times
+* the DAC's slowest settling (54.8 ns at ss and 0 C, dac bench), and the dac_settle
+* row holds the DAC to it. Two searches end at 280 ns, which the default allows,
+* and a case with a longer calibration moves trel (three searches end at 350 ns,
+* four at 420 ns). The reads after release and the pulse keep their phase to the
+* first rising edge after trel, so set trel 3 ns before an edge as the default does.
+.param trel=372n
+.param tsettle=85n
 .param tedge={25n+10n*ceil((trel-25n)/10n)}
 .param tpulse={tedge+995n}
 .param tstop={tpulse+125n}
@@ -51,9 +52,7 @@ Idet pad 0 pulse(0 {qhit/10n} {tpulse} 1n 1n 9n 1)
 Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 
 * channel
-XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
-.include ../cells/segcal_channel.spice
+.include channel.inc
 
 * A relative tolerance of 1e-3 cuts the run time by a third; see the note on bench cost.
 .option reltol=1e-3

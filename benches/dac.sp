@@ -22,7 +22,8 @@ Rc4 c4s c4 1k
 
 * device under test, loaded by the follower
 XDAC c0 c1 c2 c3 c4 vlo vhi dac_out vdd 0 segcal_dac
-Vin inp 0 0.35
+Vin in_s 0 0.35
+Rin in_s inp 1k
 Ib vdd ib 5u
 XSF inp dac_out sfp sfn ib vdd 0 segcal_follower
 

@@ -10,9 +10,15 @@ Vhi vhi_s 0 0.39
 Rhi vhi_s vhi 50
 Ib vdd ibias 5u
 
-* amplifier output stand-in, vin from the threshold
-Vamp amp_s 0 {0.35+vin}
-Ramp amp_s amp_out 1k
+* amplifier held in reset, so that its output follows vref, vin from the threshold
+Vref vref_s 0 {0.35+vin}
+Rref vref_s vref 1k
+Vrst rst_s 0 {vdd}
+Rrst rst_s rst 1k
+Ibcsa vdd ibias_csa 5u
+Cdet pad 0 200f
+XCSA pad amp_out vref rst ibias_csa vdd 0 segcal_csa
+XCWA amp_out 0 cparasitic c=10f
 
 * clock, 100 MHz, low at the operating point, rising edges at 5 ns and every 10 ns after
 Vclk clk_s 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)

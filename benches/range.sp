@@ -22,15 +22,28 @@ Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 Vstart search_start 0 pwl(0 0 26n 0 26.05n {vdd} 36n {vdd} 36.05n 0)
 .include search.inc
 
-* amplifier output stand-ins, one for each channel, through 1 kOhm
+* vref of each channel from its search code, through 1 kOhm
 * Channel a searches 0.35 V +-6.4 mV at 50 uV. Channels b and c search 64 mV
 * above and below 0.35 V at 0.25 mV, where a full bank moves the trip.
-Bamp_a amp_s_a 0 v=0.35+{zero_lsb}*v(level_a)
-Bamp_b amp_s_b 0 v=0.35+{range_lsb}*(v(level_b)+128)
-Bamp_c amp_s_c 0 v=0.35+{range_lsb}*(v(level_c)-128)
-Ramp_a amp_s_a amp_a 1k
-Ramp_b amp_s_b amp_b 1k
-Ramp_c amp_s_c amp_c 1k
+Bref_a ref_s_a 0 v=0.35+{zero_lsb}*v(level_a)
+Bref_b ref_s_b 0 v=0.35+{range_lsb}*(v(level_b)+128)
+Bref_c ref_s_c 0 v=0.35+{range_lsb}*(v(level_c)-128)
+Rref_a ref_s_a vref_a 1k
+Rref_b ref_s_b vref_b 1k
+Rref_c ref_s_c vref_c 1k
+
+* amplifiers held in reset, so that each output follows its vref as in calibration
+Vrst rst_s 0 {vdd}
+Rrst rst_s rst 1k
+XCSA_a pad_a amp_a vref_a rst ibias_csa_a vdd 0 segcal_csa
+XCSA_b pad_b amp_b vref_b rst ibias_csa_b vdd 0 segcal_csa
+XCSA_c pad_c amp_c vref_c rst ibias_csa_c vdd 0 segcal_csa
+Cdet_a pad_a 0 200f
+Cdet_b pad_b 0 200f
+Cdet_c pad_c 0 200f
+XCWA_a amp_a 0 cparasitic c=10f
+XCWA_b amp_b 0 cparasitic c=10f
+XCWA_c amp_c 0 cparasitic c=10f
 
 * trim lines: empty, trim_p full, trim_n full
 Vzero zero 0 0
@@ -57,10 +70,13 @@ XCWP_c sfp_c 0 cparasitic c=8f
 XCWN_c sfn_c 0 cparasitic c=8f
 Chit_c hit_c 0 5f
 
-* each follower pair on its own 5 uA
+* each amplifier and follower pair on its own 5 uA
 Ib_a vdd ibias_a 5u
 Ib_b vdd ibias_b 5u
 Ib_c vdd ibias_c 5u
+Ibcsa_a vdd ibias_csa_a 5u
+Ibcsa_b vdd ibias_csa_b 5u
+Ibcsa_c vdd ibias_csa_c 5u
 
 * constants for the control section, which sees no parameters
 Vk_zero k_zero 0 {zero_lsb}

@@ -54,9 +54,7 @@ Cdet pad 0 {cdet}
 Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 
 * channel
-XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
-.include ../cells/segcal_channel.spice
+.include channel.inc
 
 * A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
 .option reltol=1e-3

@@ -42,7 +42,7 @@ endef
 logic: icarus-tools
 	@mkdir -p $(LOGIC_DIR)
 	@rm -f $(LOGIC_DIR)/chain.svh
-	$(PYTHON) model/logic_chain.py $(LOGIC_PARAMS) --out $(LOGIC_DIR)/chain.svh
+	$(PYTHON) -m scripts.logic_chain $(LOGIC_PARAMS) --out $(LOGIC_DIR)/chain.svh
 	$(call run-cal-bench,segcal_cal_tb)
 	$(call run-cal-bench,segcal_cal_reset_tb)
 

@@ -29,4 +29,4 @@ crossings: tools
 	$(call run-crossing,noise_85,noise,$(CROSSINGS_COLD),--at temp=85 --at cdet=300f)
 	$(call run-crossing,dac,dac,$(CROSSINGS_ALL))
 	$(call run-crossing,latch,latch,$(CROSSINGS_ALL))
-	$(PYTHON) mk/crossings.py $(foreach run,gain loop noise noise_85 dac latch,$(CROSSINGS_DIR)/$(run).log)
+	$(PYTHON) -m scripts.crossings $(foreach run,gain loop noise noise_85 dac latch,$(CROSSINGS_DIR)/$(run).log)

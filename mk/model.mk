@@ -19,4 +19,4 @@ model-cosim: icarus-tools
 scurve: tools all
 	@echo "running the s-curve bench at tt, ss and ff in $(SCURVE_OUT)"
 	$(SIGNOFF) sim $(CONFIG) scurve --corner tt,ss,ff --samples 0 -j $(JOBS) --out $(SCURVE_OUT)
-	$(PYTHON) model/plot_scurve.py $(SCURVE_OUT) model/params doc/plots/scurve.png
+	$(PYTHON) -m scripts.plot_scurve $(SCURVE_OUT) model/params doc/plots/scurve.png

@@ -4,16 +4,13 @@ import concurrent.futures
 import math
 import os
 import re
-import sys
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "mk"))
-
-from runlog import figures  # noqa: E402
+from scripts.runlog import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases").glob("*.toml"))

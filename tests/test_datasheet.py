@@ -1,13 +1,10 @@
 """Readers of the datasheet generator, on small inputs written here."""
 
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "mk"))
-
-import datasheet  # noqa: E402
+from scripts import datasheet
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from scripts.runlog import MEASURED, figures_in
 from test_cases import figure, figures
 
 
@@ -37,3 +38,11 @@ def test_missing_value_fails(tmp_path):
         figure(figures(log), "offset_mv", "empty")
     with pytest.raises(AssertionError, match="no number for hit_4fc"):
         figure(figures(log), "hit_4fc", "absent")
+
+
+def test_reads_meas_lines_with_wide_spacing():
+    values = figures_in(["Circuit: x", "onoise_total = 2.5e-04", "busy_settled        =  0.000000e+00", "bad = 1.2.3", "x 4"], MEASURED)
+    assert values["onoise_total"] == 2.5e-4
+    assert values["busy_settled"] == 0.0
+    assert math.isnan(values["bad"])
+    assert "x" not in values

@@ -1,13 +1,8 @@
 """The table of make mc, on run logs written here with known figures."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "mk"))
-
-import mc_table  # noqa: E402
+from scripts import mc_table
 
 
 def write_run(folder, bench, name, text):

@@ -6,7 +6,6 @@ import json
 import math
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +13,10 @@ import pytest
 from scipy.integrate import quad
 from scipy.stats import norm
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from model import segcal
+from scripts import plot_scurve, runlog, scurve
 
-from model import plot_scurve, scurve, segcal  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 
@@ -173,19 +172,17 @@ def test_read_table_refuses_bad_files(tmp_path):
         scurve.read_table(tmp_path / "none.txt", ["v(a)"])
 
 
-def test_printed_values():
-    values = scurve.printed_values(["Circuit: x", "onoise_total = 2.5e-04", "bad = 1.2.3", "x 4"])
-    assert values["onoise_total"] == 2.5e-4
-    assert math.isnan(values["bad"])
-    assert "x" not in values
-
-
 def test_failed_ngspice_run_raises(tmp_path):
     scurve.write_spiceinit(tmp_path)
-    with pytest.raises(scurve.BenchError, match="failed"):
-        scurve.run_deck(tmp_path, "missing", "missing include\n.include /nonexistent/file.inc\nV1 a 0 1\nR1 a 0 1k\n.end\n")
-    with pytest.raises(scurve.BenchError, match="failed"):
-        scurve.run_deck(tmp_path, "vector", "no vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata v.txt v(nosuch)\n.endc\n.end\n")
+    decks = {
+        "missing": "missing include\n.include /nonexistent/file.inc\nV1 a 0 1\nR1 a 0 1k\n.end\n",
+        "vector": "no vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata v.txt v(nosuch)\n.endc\n.end\n",
+    }
+    for name, text in decks.items():
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(text)
+        with pytest.raises(scurve.BenchError, match="failed"):
+            scurve.run_deck(tmp_path, name, deck=deck)
 
 
 def front_table(gain=2.5, pedestal_mv=0.1, follower=0.9, charge_fc=2.0):
@@ -251,9 +248,9 @@ def latch_table(codes, busy_at=None):
 
 def test_latch_trips_known_answer():
     trips = scurve.latch_trips_mv(latch_table([50, 88, 100]))
-    assert trips["empty"] == pytest.approx(0.32 + (50 + 1 - 64) * 0.02)
+    assert trips["empty"] == pytest.approx(0.34 + (50 + 1 - 64) * 0.02)
     assert trips["one"] - trips["empty"] == pytest.approx(38 * 0.02)
-    assert trips["full"] == pytest.approx(25.6 + (100 + 1 - 64) * 0.4)
+    assert trips["full"] == pytest.approx(27.0 + (100 + 1 - 64) * 0.4)
     for codes in ([0, 88, 100], [50, 127, 100]):
         with pytest.raises(ValueError, match="outside"):
             scurve.latch_trips_mv(latch_table(codes))
@@ -388,7 +385,7 @@ def gain_run(root, out):
     logs = sorted(out.glob("spec/scurve/*/command.log"))
     if not logs:
         raise AssertionError(f"no command log under {out} (exit {done.returncode})\n{done.stdout}\n{done.stderr}")
-    values = scurve.printed_values(logs[0].read_text().splitlines())
+    values = runlog.figures(logs[0], runlog.MEASURED)
     for name in ("gain_mv_per_fc", "pedestal_mv"):
         if not math.isfinite(values.get(name, math.nan)):
             raise AssertionError(f"{logs[0]} holds no number for {name}")
@@ -399,7 +396,7 @@ def test_feedback_cap_fault_moves_the_model(tmp_path):
     copies = {}
     for name in ("clean", "patched"):
         copy = tmp_path / name
-        for folder in ("cells", "benches", "model", "signoff"):
+        for folder in ("cells", "benches", "model", "scripts", "signoff"):
             shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
         (copy / "build" / "layout").mkdir(parents=True)
         shutil.copy(ROOT / "build" / "layout" / "segcal_latch.gds", copy / "build" / "layout")

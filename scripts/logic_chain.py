@@ -2,12 +2,9 @@
 
 import argparse
 import math
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from model import segcal  # noqa: E402
+from model import segcal
 
 HIT_FC = 4.0
 DECISIONS = 7

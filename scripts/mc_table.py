@@ -7,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from runlog import figures
+from scripts.runlog import figures
 
 FOLDER = re.compile(r"temp_(?P<temp>-?[\d.]+)(?:_.*)?_sample_(?P<seed>\d+)$")
 
@@ -96,7 +96,7 @@ def report(table, ranges):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: mc_table.py BUILD_FOLDER (holding trim/ and range/ of make mc)", file=sys.stderr)
+        print("usage: python3 -m scripts.mc_table BUILD_FOLDER (holding trim/ and range/ of make mc)", file=sys.stderr)
         return 2
     folder = Path(argv[1])
     print(f"reading {folder}/trim and {folder}/range", flush=True)

@@ -20,10 +20,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from mc_table import read_range, read_trim, summary  # noqa: E402
-from runlog import figures  # noqa: E402
+from scripts.mc_table import read_range, read_trim, summary  # noqa: E402
+from scripts.runlog import MEASURED, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
@@ -101,10 +99,6 @@ def read_verdict(report):
     if "verdict" not in data:
         raise DataError(f"{report}: no verdict")
     return data["verdict"], datetime.datetime.fromtimestamp(report.stat().st_mtime).date().isoformat()
-
-
-# meas prints its figures with wide spacing about the equals sign
-MEASURED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def sweep(folder, bench, name):

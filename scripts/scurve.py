@@ -12,10 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 
-from model import segcal  # noqa: E402
+from model import segcal
+from scripts.runlog import MEASURED, figures_in
 
 # Detector and threshold
 CDET = "200f"
@@ -40,16 +39,16 @@ CHARGE_BASE_FC = 1.0
 CHARGE_TOLERANCE_FC = 0.01
 
 # Latch searches: banks empty, one unit on p, full code on p
-# Each search has 7 bits; level = centre + lsb * (code - 64) at the latch input.
+# Each search has 7 bits; level = centre + lsb * (code - 64) at the follower inputs, where the
+# amplifier output and the DAC meet the channel.
 # The latch deck's start pulses and trim steps fall between the ends given here.
 LATCH_MIDDLE = 64
 LATCH_SEARCHES = [
-    {"name": "empty", "code": 0, "lsb": 20e-6, "centre": 0.32e-3, "end_ns": 221.0},
-    {"name": "one", "code": 1, "lsb": 20e-6, "centre": 0.32e-3, "end_ns": 441.0},
-    {"name": "full", "code": segcal.FULL_CODE, "lsb": 0.4e-3, "centre": 25.6e-3, "end_ns": 661.0},
+    {"name": "empty", "code": 0, "lsb": 20e-6, "centre": 0.34e-3, "end_ns": 221.0},
+    {"name": "one", "code": 1, "lsb": 20e-6, "centre": 0.34e-3, "end_ns": 441.0},
+    {"name": "full", "code": segcal.FULL_CODE, "lsb": 0.4e-3, "centre": 27e-3, "end_ns": 661.0},
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(
     r"^\s*error|timestep too small|too many iterations|simulation\(s\) aborted|no such vector|cannot open", re.IGNORECASE
 )
@@ -66,177 +65,9 @@ def say(text):
 
 # Decks
 
+BENCHES = ROOT / "benches"
 
-def front_deck(header, netlist):
-    release_a, release_b = FRONT_RELEASES_NS
-    reset_b = release_a + RESET_NS
-    pulse = release_b + PULSE_DELAY_NS
-    stop = release_b + RESET_NS
-    return f"""Segcal model block: amplifier gain and pedestal
-
-.include {header}
-.include {netlist}
-.param q={PULSE_FC}f
-
-* front end, loaded by the latch
-.include {ROOT}/benches/front_dc.inc
-
-* reset held from the operating point and released twice, with the bisection's edges
-Vrst rst_s 0 pwl(0 {{vdd}} {release_a}n {{vdd}} {release_a + 0.1}n 0 {reset_b}n 0 {reset_b + 0.1}n {{vdd}}
-+ {release_b}n {{vdd}} {release_b + 0.1}n 0)
-Rrst rst_s rst 1k
-
-* detector: pad capacitance and a 10 ns pulse drawn from the pad in the second trial
-Cdet pad 0 {CDET}
-Idet pad 0 pulse(0 {{q/10n}} {pulse}n 1n 1n 9n 1)
-
-* No clock runs here, and a 0.5 ns step gives the gain of a 0.1 ns step within 0.01%.
-.tran 0.5n {stop}n
-.save v(amp_out) v(sfp) v(sfn) v(dac_out)
-
-.control
-option numdgt=12
-set wr_singlescale
-set wr_vecnames
-run
-wrdata front.txt v(amp_out) v(sfp) v(sfn) v(dac_out)
-.endc
-.end
-"""
-
-
-def noise_deck(header, netlist):
-    return f"""Segcal model block: noise at the latch input
-
-.include {header}
-.include {netlist}
-
-* front end, loaded by the latch, reset released
-.include {ROOT}/benches/front_dc.inc
-Vrst rst_s 0 0
-Rrst rst_s rst 1k
-
-* detector pad, its test current, and the inductor that holds the DC point
-Cdet pad 0 {CDET}
-Idet pad 0 dc 0 ac 1
-Lhold amp_out pad 1G
-
-.control
-option numdgt=12
-noise v(sfp, sfn) idet dec 20 100k 1G
-print onoise_total
-.endc
-.end
-"""
-
-
-def dac_deck(header, netlist):
-    return f"""Segcal model block: threshold DAC step
-
-.include {header}
-.include {netlist}
-
-* supplies and references
-Vdd vdd 0 {{vdd}}
-Vlo vlo_s 0 0.35
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 0.39
-Rhi vhi_s vhi 50
-
-* code 0, then code 4 from 10 ns, each line through the logic's output resistance
-Vc2 c2s 0 pwl(0 0 10n 0 10.05n {{vdd}})
-Rc0 c0 0 500
-Rc1 c1 0 500
-Rc2 c2s c2 500
-Rc3 c3 0 500
-Rc4 c4 0 500
-
-* DAC loaded by the follower
-XDAC c0 c1 c2 c3 c4 vlo vhi dac_out vdd 0 segcal_dac
-Vin inp 0 0.35
-Ib vdd ib 5u
-XSF inp dac_out sfp sfn ib vdd 0 segcal_follower
-
-.tran 0.2n 200n
-.save v(dac_out)
-
-.control
-option numdgt=12
-set wr_singlescale
-set wr_vecnames
-run
-wrdata dac.txt v(dac_out)
-.endc
-.end
-"""
-
-
-def latch_deck(header, netlist):
-    empty, one, full = LATCH_SEARCHES
-    return f"""Segcal model block: trim step and bank law at the latch input
-
-.include {header}
-.include {netlist}
-.param cm=0.9
-
-* supply
-Vdd vdd 0 {{vdd}}
-
-* clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
-Vclk clks 0 pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
-Rcs clks search_clk 100
-Rcl clks clk 500
-
-* search reset, and one start for each trim code
-* Each start pulse covers the falling edge at which its search launches.
-Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
-Vstart search_start 0 pwl(0 0 6n 0 6.05n {{vdd}} 16n {{vdd}} 16.05n 0
-+ 226n 0 226.05n {{vdd}} 236n {{vdd}} 236.05n 0 446n 0 446.05n {{vdd}} 456n {{vdd}} 456.05n 0)
-.include {ROOT}/benches/scurve_latch.inc
-
-* Input difference from the search code, about cm, through the follower's 10 kOhm
-* output and its 0.4 pF load; scale and centre change for the full-code search.
-Vscale scale 0 pwl(0 {one['lsb']} 442n {one['lsb']} 442.05n {full['lsb']})
-Vcentre centre 0 pwl(0 {one['centre']} 442n {one['centre']} 442.05n {full['centre']})
-Bp sp 0 v={{cm}}+0.5*(v(centre)+v(scale)*v(level))
-Bn sn 0 v={{cm}}-0.5*(v(centre)+v(scale)*v(level))
-Rp sp inp 10k
-Rn sn inn 10k
-XCP inp 0 cap_cmim w=16.3u l=16.3u
-XCN inn 0 cap_cmim w=16.3u l=16.3u
-
-* bank p: empty, then one unit, then full code, each line through the logic's 500 Ohm
-Vunit unit_s 0 pwl(0 0 222n 0 222.05n {{vdd}})
-Vrest rest_s 0 pwl(0 0 442n 0 442.05n {{vdd}})
-Rt0 unit_s trimp0 500
-Rt1 rest_s trimp1 500
-Rt2 rest_s trimp2 500
-Rt3 rest_s trimp3 500
-Rt4 rest_s trimp4 500
-Rt5 rest_s trimp5 500
-
-* latch, bank n empty
-XLATCH inp inn clk trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 0 0 0 0 0 0 hit vdd 0 segcal_latch
-Chit hit 0 5f
-
-* A relative tolerance of 1e-3 halves the run time, as in the project's latch bench.
-.option reltol=1e-3
-
-* Keep the 50 ps step: at 0.5 ns the trim step moved by up to 0.1 mV at ff.
-.tran 50p 665n
-.save v(hit) v(search_busy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-
-.control
-option numdgt=12
-set wr_singlescale
-set wr_vecnames
-run
-wrdata latch.txt v(hit) v(search_busy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.endc
-.end
-"""
-
-
+# The vectors that benches/scurve_channel.sp writes
 CHANNEL_VECTORS = (
     ["v(hit)", "v(cal_busy)", "v(seq_rst)", "v(seq_sign)", "v(seq_done)"]
     + [f"v(charge{k})" for k in range(CHARGE_BITS)]
@@ -247,60 +78,40 @@ CHANNEL_VECTORS = (
 )
 
 
-def channel_deck(header, netlist):
-    charge = "+".join(f"{2 ** k}*v(charge{k})" for k in range(CHARGE_BITS))
-    vectors = " ".join(CHANNEL_VECTORS)
-    return f"""Segcal model: channel threshold by charge bisection
+def timing_include(folder):
+    """The bisection's timing and the latch searches, for the plain decks in benches/."""
+    release_a, release_b = FRONT_RELEASES_NS
+    empty, one, full = LATCH_SEARCHES
+    values = {
+        "q": f"{PULSE_FC}f",
+        "release_a": f"{release_a}n",
+        "reset_b": f"{release_a + RESET_NS}n",
+        "release_b": f"{release_b}n",
+        "pulse_b": f"{release_b + PULSE_DELAY_NS}n",
+        "front_stop": f"{release_b + RESET_NS}n",
+        "lsb_one": f"{one['lsb']}",
+        "centre_one": f"{one['centre']}",
+        "lsb_full": f"{full['lsb']}",
+        "centre_full": f"{full['centre']}",
+        "qstep": f"{CHARGE_STEP_FC}f",
+        "qbase": f"{CHARGE_BASE_FC}f",
+    }
+    lines = ["* Segcal s-curve bench timing, written by scripts/scurve.py"]
+    lines += [f".param {name}={value}" for name, value in values.items()]
+    (folder / "scurve_timing.inc").write_text("\n".join(lines) + "\n")
 
-.include {header}
-.include {netlist}
-.param cdet={CDET}
-.param qstep={CHARGE_STEP_FC}f
-.param qbase={CHARGE_BASE_FC}f
-.param ramp=0
-.param vlo_shift=0
-.param cal=1
-.param thr_code={THRESHOLD_CODE}
-.param trstn=10n
-.param tstart=25n
 
-* supply, references and clock from the operating point
-.include {ROOT}/benches/supply.inc
-Vref vref_s 0 0.35
-Rref vref_s vref 1k
+def link(path, target):
+    if path.is_symlink() or path.exists():
+        path.unlink()
+    path.symlink_to(target)
 
-* calibration logic and the bisection sequencer, which drives rst, the pulse and its charge
-.include {ROOT}/benches/cal_lines.inc
-.include {ROOT}/benches/scurve.inc
 
-* detector: pad capacitance and a 10 ns pulse of the trial charge drawn from the pad, through an ammeter
-Cdet pad 0 {{cdet}}
-Vpulse pad pulse_source 0
-Bdet pulse_source 0 i=v(window)*({{qbase}}+{{qstep}}*({charge}))/10n
-
-* channel
-XCH pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4 clk
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd 0 segcal_channel
-.include {ROOT}/cells/segcal_channel.spice
-
-* A relative tolerance of 1e-3 cuts the run time by a third, as in the project's channel bench.
-.option reltol=1e-3
-
-* The run stops once the sequencer flags its end; 1400 ns covers four searches and the trials.
-* Keep the 0.1 ns step: at 1 ns the threshold moved from 1.83 to 1.97 fC at tt.
-.tran 0.1n 1400n
-.save {vectors}
-
-.control
-option numdgt=12
-set wr_singlescale
-set wr_vecnames
-stop when v(seq_done) > 0.5
-run
-wrdata channel.txt {vectors}
-.endc
-.end
-"""
+def prepare(folder, header, netlist):
+    """Give the run folder the names under which the decks include the kit and the cells."""
+    link(folder / "signoff_header.spice", header)
+    link(folder / "signoff_netlist.spice", netlist)
+    timing_include(folder)
 
 
 # Running ngspice
@@ -330,18 +141,17 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(folder, name, text, stop=False):
-    """Run one deck in the folder and return its log; a failed run raises BenchError."""
-    deck = folder / f"{name}.sp"
+def run_deck(folder, name, stop=False, deck=None):
+    """Run benches/scurve_NAME.sp, or the deck given, in the folder and return its log; a failed run raises BenchError."""
+    deck = deck or BENCHES / f"scurve_{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(text)
-    say(f"running {name}.sp")
+    say(f"running {deck}")
     start = cpu_seconds()
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
     spent = cpu_seconds() - start
-    say(f"{name}.sp took {spent:.1f} CPU s")
+    say(f"{deck.name} took {spent:.1f} CPU s")
     lines = log.read_text(errors="replace").splitlines()
     failures = [line.strip() for line in lines if FAILURE.search(line)]
 
@@ -350,7 +160,7 @@ def run_deck(folder, name, text, stop=False):
         failures = [line for line in failures if "too many iterations" not in line.lower()]
     if done.returncode != 0 or failures:
         detail = "; ".join(failures[:3]) or f"exit {done.returncode}"
-        raise BenchError(f"{name}.sp failed ({detail}); see {log}")
+        raise BenchError(f"{deck.name} failed ({detail}); see {log}")
     return lines, spent
 
 
@@ -375,19 +185,6 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: a value is not a number")
     return {name: data[:, index] for index, name in enumerate(header)}
-
-
-def printed_values(lines):
-    """The 'name = number' lines of a log, last value of each; a garbled number is NaN."""
-    found = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                found[match[1].lower()] = math.nan
-    return found
 
 
 def value_at(table, name, time_ns):
@@ -566,11 +363,12 @@ def main():
     blocks_only = float(os.environ.get("SIGNOFF_BLOCKS_ONLY", "0")) > 0
 
     write_spiceinit(folder)
+    prepare(folder, header, netlist)
     spent = 0.0
     figures = {}
 
     # Gain, pedestal and follower gain
-    _, cpu = run_deck(folder, "front", front_deck(header, netlist))
+    _, cpu = run_deck(folder, "front")
     spent += cpu
     front = front_figures(read_table(folder / "front.txt", ["v(amp_out)", "v(sfp)", "v(sfn)", "v(dac_out)"]))
     figures.update(front)
@@ -580,26 +378,26 @@ def main():
         return
 
     # Noise at the latch input
-    lines, cpu = run_deck(folder, "noise", noise_deck(header, netlist))
+    lines, cpu = run_deck(folder, "noise")
     spent += cpu
-    values = printed_values(lines)
+    values = figures_in(lines, MEASURED)
     if not values.get("onoise_total", math.nan) > 0:
         raise BenchError(f"noise.sp printed no positive onoise_total; see {folder / 'noise.log'}")
     noise_mv = values["onoise_total"] * 1e3 / front["follower_gain"]
 
     # Threshold DAC step
-    _, cpu = run_deck(folder, "dac", dac_deck(header, netlist))
+    _, cpu = run_deck(folder, "dac")
     spent += cpu
     step_dac = dac_step_mv(read_table(folder / "dac.txt", ["v(dac_out)"]))
 
     # Trim step and bank law at the latch, referred to amp_out
     link_logic(folder, "scurve_latch_cosim.vvp")
-    _, cpu = run_deck(folder, "latch", latch_deck(header, netlist))
+    _, cpu = run_deck(folder, "latch")
     spent += cpu
     trips = latch_trips_mv(read_table(folder / "latch.txt", ["v(search_busy)"] + [f"v(code{k})" for k in range(7)]))
-    step_latch = trips["one"] - trips["empty"]
-    full_latch = trips["full"] - trips["empty"]
-    unit_ratio = bank_law(step_latch, full_latch)
+    step_amp = trips["one"] - trips["empty"]
+    full_amp = trips["full"] - trips["empty"]
+    unit_ratio = bank_law(step_amp, full_amp)
 
     params = segcal.check_params(
         {
@@ -610,7 +408,7 @@ def main():
             "pedestal_mv": front["pedestal_mv"],
             "follower_gain": front["follower_gain"],
             "dac_step_mv": step_dac,
-            "trim_step_mv": step_latch / front["follower_gain"],
+            "trim_step_mv": step_amp,
             "unit_ratio": unit_ratio,
             "noise_mv": noise_mv,
         },
@@ -623,7 +421,7 @@ def main():
         {
             "pedestal_fc": params.pedestal_mv / params.gain_mv_per_fc,
             "dac_step_mv": params.dac_step_mv,
-            "latch_step_mv": step_latch,
+            "latch_step_mv": step_amp * params.follower_gain,
             "trim_step_mv": params.trim_step_mv,
             "unit_ratio": params.unit_ratio,
             "trim_range_mv": segcal.trim_range_mv(params),
@@ -639,7 +437,7 @@ def main():
 
     # Transistor threshold by bisection, after calibration
     link_logic(folder, "scurve_cosim.vvp")
-    _, cpu = run_deck(folder, "channel", channel_deck(header, netlist), stop=True)
+    _, cpu = run_deck(folder, "channel", stop=True)
     spent += cpu
     channel = bisection(read_table(folder / "channel.txt", CHANNEL_VECTORS), vdd)
     for trial in channel["trials"]:
