@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slack, route violations and area of the routed calibration logic."""
+"""Slack, route violations, area and power of the routed calibration logic."""
 
 import json
 import math
@@ -8,6 +8,8 @@ from pathlib import Path
 
 DESIGN = Path("ihp-sg13g2") / "segcal_cal" / "base"
 CORNERS = ("slow", "fast")
+POWER_CORNERS = ("typ", "slow", "fast")
+POWER_STATES = ("idle", "calibrating")
 
 
 class FlowError(Exception):
@@ -62,6 +64,38 @@ def drc_entries(path):
     return entries
 
 
+def power_uw(path):
+    """Total power in uW from report_power's JSON."""
+    if not path.is_file():
+        raise FlowError(f"{path}: missing; the power reports were not written")
+    try:
+        groups = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FlowError(f"{path}: not readable as JSON ({error})") from None
+    total = groups.get("Total") if isinstance(groups, dict) else None
+    if not isinstance(total, dict):
+        raise FlowError(f"{path}: no Total group of report_power")
+    parts = {key: number(total, key, path) for key in ("internal", "switching", "leakage", "total")}
+    if any(value < 0 for value in parts.values()):
+        raise FlowError(f"{path}: negative power in the Total group")
+
+    # Check the sum, allowing for the report's three digits
+    summed = parts["internal"] + parts["switching"] + parts["leakage"]
+    if abs(summed - parts["total"]) > 0.02 * parts["total"] + 1e-12:
+        raise FlowError(f"{path}: Total {parts['total']:.3e} W is not the sum of its parts ({summed:.3e} W)")
+    return parts["total"] * 1e6
+
+
+def read_power(work):
+    """Idle and calibrating power at each Liberty corner, typical first."""
+    found = {}
+    for state in POWER_STATES:
+        for corner in POWER_CORNERS:
+            name = f"{state}_power_uw" if corner == "typ" else f"{state}_power_{corner}_uw"
+            found[name] = power_uw(work / "reports" / DESIGN / f"power_{state}_{corner}.json")
+    return found
+
+
 def read(work):
     """{name: value} of the figures from the flow's folder."""
     report = work / "logs" / DESIGN / "6_report.json"
@@ -86,6 +120,7 @@ def read(work):
     found["area_um2"] = number(final, "finish__design__instance__area__stdcell", report)
     found["cells"] = count(final, "finish__design__instance__count__stdcell", report)
     found.update(corners)
+    found.update(read_power(work))
     return found
 
 

@@ -49,4 +49,27 @@ for file in results/ihp-sg13g2/segcal_cal/base/6_final.odb logs/ihp-sg13g2/segca
     exit 1
   fi
 done
+
+# Report the power of the routed logic, idle and calibrating, with the flow's own OpenROAD
+openroad=$FLOW_HOME/../tools/install/OpenROAD/bin/openroad
+[ -x "$openroad" ] || openroad=$(command -v openroad || true)
+if [ -z "$openroad" ]; then
+  echo "error: no openroad beside the flow or on the PATH" >&2
+  exit 1
+fi
+echo "flow: power"
+power_log=$work/logs/ihp-sg13g2/segcal_cal/base/7_power.log
+if ! FLOW_RESULTS=$work/results/ihp-sg13g2/segcal_cal/base FLOW_REPORTS=$work/reports/ihp-sg13g2/segcal_cal/base \
+    PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 \
+    "$openroad" -no_init -exit "$project/flow/power.tcl" > "$power_log" 2>&1 \
+    || grep -q '^error:' "$power_log"; then
+  tail -n 30 "$power_log" >&2
+  echo "error: the power report failed; see build/flow/logs/ihp-sg13g2/segcal_cal/base/7_power.log" >&2
+  exit 1
+fi
+if grep -q '\[WARNING STA-' "$power_log"; then
+  grep '\[WARNING STA-' "$power_log" | sort -u >&2
+  echo "error: OpenSTA warned in the power report; see build/flow/logs/ihp-sg13g2/segcal_cal/base/7_power.log" >&2
+  exit 1
+fi
 echo "flow: done"

@@ -1,9 +1,9 @@
 # Calibration logic through the OpenROAD flow
 
 FLOW_WORK := build/flow
-FLOW_DONE := $(FLOW_WORK)/logs/ihp-sg13g2/segcal_cal/base/6_report.json
+FLOW_DONE := $(FLOW_WORK)/reports/ihp-sg13g2/segcal_cal/base/power_calibrating_fast.json
 FLOW_INPUTS := rtl/segcal_cal.sv flow/run.sh flow/config.mk flow/segcal_cal.sdc \
-	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl flow/power.tcl
 
 .PHONY: flow flow-figures
 
@@ -13,6 +13,6 @@ flow: $(FLOW_DONE)
 $(FLOW_DONE): $(FLOW_INPUTS)
 	flow/run.sh
 
-# Print the slack, route violations and cell area of the routed logic
+# Print the slack, route violations, cell area and power of the routed logic
 flow-figures: flow
 	$(PYTHON) flow/figures.py $(FLOW_WORK)

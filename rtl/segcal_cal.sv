@@ -33,7 +33,6 @@ module segcal_cal (
     logic       side;
     logic [5:0] trim_p;
     logic [5:0] trim_n;
-    logic [4:0] dac_code;
     code_t      recent;
   } decided_t;
 
@@ -53,6 +52,9 @@ module segcal_cal (
   decided_t chosen;
   logic     start_last;
   logic     launch;
+  logic     clock_inverted;
+  logic     clock_enable;
+  logic     gated_clock;
 
   // Check that two codes differ by one step at most
   // Codes on opposite banks are that close only as 0 and 1.
@@ -68,8 +70,7 @@ module segcal_cal (
   endfunction
 
   // Next state for one value of the decision
-  function automatic state_t advance(input state_t now, input logic decision, input logic begin_search,
-                                     input logic [4:0] threshold);
+  function automatic state_t advance(input state_t now, input logic decision, input logic begin_search);
     state_t     next;
     logic       keep;
     logic [5:0] bank;
@@ -101,12 +102,9 @@ module segcal_cal (
           next.decided.side       = 1'b0;
           next.decided.trim_p     = '0;
           next.decided.trim_n     = '0;
-          next.decided.dac_code   = '0;
           next.decided.recent     = '0;
           next.searches           = '0;
           next.largest            = '0;
-        end else if (now.decided.calibrated) begin
-          next.decided.dac_code = threshold;
         end
       end
 
@@ -138,7 +136,6 @@ module segcal_cal (
             next.decided.phase      = IDLE;
             next.decided.calibrated = 1'b1;
             next.decided.busy       = 1'b0;
-            next.decided.dac_code   = threshold;
             next.decided.trim_p     = loaded.side ? loaded.units : '0;
             next.decided.trim_n     = loaded.side ? '0 : loaded.units;
 
@@ -161,8 +158,8 @@ module segcal_cal (
   // hit settles only about 1 ns before the falling edge at the slow corner, so it
   // must reach each register through nothing but the final selection below.
   assign launch     = start && !start_last && state.decided.phase == IDLE;
-  assign after_high = advance(state, 1'b1, launch, thr_code);
-  assign after_low  = advance(state, 1'b0, launch, thr_code);
+  assign after_high = advance(state, 1'b1, launch);
+  assign after_low  = advance(state, 1'b0, launch);
 
   // Let hit pick the decided registers
   // The flow keeps segcal_select as a module of its own, so that synthesis cannot
@@ -185,10 +182,25 @@ module segcal_cal (
     state_next.decided = chosen;
   end
 
+  // Gate the clock while idle
+  // The registers move only during a search and when start changes, so the gate
+  // opens for exactly those falling edges and start_last still holds start as it
+  // was at the last falling edge. The gate takes the inverted clock, so its latch
+  // is open while clk is high and samples the enable at the same falling edge as
+  // the registers take their inputs.
+  assign clock_inverted = ~clk;
+  assign clock_enable   = state.decided.phase != IDLE || start != start_last;
+
+  sg13g2_lgcp_1 clock_gate (
+      .CLK (clock_inverted),
+      .GATE(clock_enable),
+      .GCLK(gated_clock)
+  );
+
   // Search sequence
   // Every register moves on the falling edge, so a new trim settles while the
   // latch precharges and hit still holds the decision of the last rising edge.
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n) begin
       state      <= '0;
       start_last <= 1'b0;
@@ -198,9 +210,12 @@ module segcal_cal (
     end
   end
 
+  // Pass thr_code to the DAC once calibrated
+  // dac_code is a select rather than a register, so that a change of thr_code
+  // while idle needs no clock.
   assign trim_p   = state.decided.trim_p;
   assign trim_n   = state.decided.trim_n;
-  assign dac_code = state.decided.dac_code;
+  assign dac_code = state.decided.calibrated ? thr_code : 5'd0;
   assign busy     = state.decided.busy;
 
 endmodule

@@ -9,6 +9,7 @@ module segcal_cal_tb;
   localparam int  MaxSearches = 4;
   localparam int  MaxCycles = Decisions * MaxSearches + 4;
   localparam real NoiseSigmas = 4.0;
+  localparam int  IdleCycles = 40;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -52,6 +53,15 @@ module segcal_cal_tb;
   bit reference_done;
   int reference_load;
   int trial_errors;
+
+  // Idle watch
+  int idle_windows = 0;
+  int idle_cycles = 0;
+  int register_moves = 0;
+  int gated_edges = 0;
+  int idle_edges = 0;
+  bit watching_idle = 1'b0;
+  int gated_rises = 0;
 
   segcal_cal dut (.*);
 
@@ -157,6 +167,12 @@ module segcal_cal_tb;
     else hit <= #(HitDelay) decision;
   end
 
+  // Count the edges of the gated clock
+  always @(dut.gated_clock) begin
+    if (watching_idle) gated_edges++;
+    if (dut.gated_clock === 1'b1) gated_rises++;
+  end
+
   // Check that outputs move only while the latch precharges
   always @(trim_p, trim_n, dac_code, busy) begin
     if ($time > 0 && clk === 1'b1 && rst_n === 1'b1) fail("an output changed while clk was high");
@@ -177,10 +193,13 @@ module segcal_cal_tb;
     bit  in_range;
     string codes;
 
+    int rises;
+
     begin_reference();
 
     @(posedge clk);
     #1 start = 1'b1;
+    rises = gated_rises;
 
     @(negedge clk);
     #0.1;
@@ -193,6 +212,10 @@ module segcal_cal_tb;
       #0.1;
       cycles++;
     end
+
+    // Check that the gated clock ran for the launch and every decision
+    rises = gated_rises - rises;
+    if (rises != cycles + 1) fail($sformatf("%0d gated clock edges in a calibration of %0d cycles", rises, cycles));
 
     // Compare with the rule and the chain model
     loaded = signed_code(trim_p, trim_n);
@@ -226,17 +249,52 @@ module segcal_cal_tb;
     end
   endtask
 
-  // Check that the code holds while hits keep arriving
-  task automatic hold_check(input int cycles);
+  // Check that nothing moves while idle
+  // hit and thr_code toggle at random in every cycle. No register may change and
+  // the gated clock must stay low, while dac_code follows thr_code once calibrated.
+  // The window opens at the rising edge after the last search edge, where the
+  // gated clock falls for the last time.
+  task automatic idle_check(input int cycles);
     logic [5:0] held_p;
     logic [5:0] held_n;
+    logic [63:0] held_state;
+    logic held_start;
+    logic [4:0] saved_thr;
+    int moves;
+    int edges;
+
+    @(posedge clk);
+    #0.1;
     held_p = trim_p;
     held_n = trim_n;
+    held_state = 64'(dut.state);
+    held_start = dut.start_last;
+    saved_thr = thr_code;
+    if (dut.gated_clock !== 1'b0) fail("the gated clock is not low at the start of an idle window");
+
+    moves = register_moves;
+    gated_edges = 0;
+    watching_idle = 1'b1;
     random_hits = 1'b1;
-    repeat (cycles) @(negedge clk);
-    #0.1;
+    repeat (cycles) begin
+      @(negedge clk);
+      #0.2 thr_code = 5'($urandom);
+      #0.1;
+      if (64'(dut.state) !== held_state || dut.start_last !== held_start) register_moves++;
+      if (dac_code !== (dut.state.decided.calibrated ? thr_code : 5'd0))
+        fail($sformatf("dac_code %0d with thr_code %0d while idle", dac_code, thr_code));
+    end
+    watching_idle = 1'b0;
     random_hits = 1'b0;
-    if (trim_p !== held_p || trim_n !== held_n) fail("the code moved after calibration");
+    edges = gated_edges;
+    idle_edges += edges;
+    thr_code = saved_thr;
+    idle_windows++;
+    idle_cycles += cycles;
+
+    if (register_moves != moves) fail($sformatf("registers moved in %0d of %0d idle cycles", register_moves - moves, cycles));
+    if (edges != 0) fail($sformatf("the gated clock toggled %0d times in %0d idle cycles", edges, cycles));
+    if (trim_p !== held_p || trim_n !== held_n) fail("the code moved while idle");
     if (busy !== 1'b0) fail("busy rose without a start");
   endtask
 
@@ -251,6 +309,9 @@ module segcal_cal_tb;
     #0.1;
     if (dac_code !== 0) fail("dac_code left 0 before any calibration");
 
+    // Watch the idle logic before the first calibration
+    idle_check(4 * IdleCycles);
+
     // Run every case at each corner's bank law
     for (int law = 0; law < LawCount; law++) begin
       load_law(law);
@@ -259,7 +320,7 @@ module segcal_cal_tb;
       for (int number = 0; number < CaseCount; number++) begin
         load_case(law, number);
         calibrate();
-        if (number % 4 == 0) hold_check(10);
+        if (number % 4 == 0) idle_check(IdleCycles);
       end
     end
 
@@ -268,7 +329,7 @@ module segcal_cal_tb;
     load_case(0, 5);
     case_name = {case_name, ", start held high"};
     calibrate(1'b1);
-    hold_check(12);
+    idle_check(IdleCycles);
     start = 1'b0;
     @(negedge clk);
 
@@ -278,6 +339,11 @@ module segcal_cal_tb;
     #0.1;
     if (dac_code !== 5'd9) fail("dac_code did not follow thr_code after calibration");
     thr_code = 5'd4;
+
+    // Launch again once the held start has fallen while idle
+    load_case(0, 3);
+    case_name = {case_name, ", after a held start"};
+    calibrate();
 
     // Clear everything on reset during calibration
     load_case(0, 8);
@@ -301,6 +367,8 @@ module segcal_cal_tb;
     calibrate();
 
     $display("calibrations that took 2, 3 and 4 searches: %0d, %0d, %0d", search_counts[2], search_counts[3], search_counts[4]);
+    $display("idle windows: %0d, %0d cycles, %0d with a register moved, %0d gated clock edges",
+             idle_windows, idle_cycles, register_moves, idle_edges);
     $display("failures = %0d", failures);
     // End normally on failed checks, so that the count above is the figure that is judged
     if (failures > 0) $display("segcal_cal testbench failed %0d checks", failures);

@@ -18,8 +18,24 @@ DRC_ENTRY = """violation type: Short
 """
 
 
+# Power of each state at (typ, slow, fast) as (internal, switching, leakage) in W
+POWER = {
+    "idle": ((3.21e-06, 1.05e-06, 1.24e-07), (2.62e-06, 8.3e-07, 4.69e-07), (4.01e-06, 1.32e-06, 2.56e-07)),
+    "calibrating": ((5.65e-04, 3.68e-04, 1.2e-07), (4.56e-04, 2.86e-04, 4.69e-07), (7.01e-04, 4.67e-04, 2.56e-07)),
+}
+
+
+def power_report(internal, switching, leakage):
+    """report_power's JSON with one group filled and the others empty."""
+    def group(values):
+        return {key: float(f"{value:.2e}") for key, value in zip(("internal", "switching", "leakage", "total"), values)}
+    empty = group((0.0, 0.0, 0.0, 0.0))
+    filled = group((internal, switching, leakage, internal + switching + leakage))
+    return {"Sequential": filled, "Combinational": empty, "Clock": empty, "Macro": empty, "Pad": empty, "Total": filled}
+
+
 def write_flow(folder, setup=(0.412, 2.871), hold=(0.318, 0.127), violations=0, listed=None, area=3071.78, cells=217):
-    """A flow folder as the finish and route stages leave it; slack pairs are (slow, fast)."""
+    """A flow folder as the finish, route and power stages leave it; slack pairs are (slow, fast)."""
     logs = folder / "logs" / DESIGN
     reports = folder / "reports" / DESIGN
     logs.mkdir(parents=True)
@@ -38,6 +54,9 @@ def write_flow(folder, setup=(0.412, 2.871), hold=(0.318, 0.127), violations=0, 
     (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": violations}))
     listed = violations if listed is None else listed
     (reports / "5_route_drc.rpt").write_text(DRC_ENTRY * listed)
+    for state, corners in POWER.items():
+        for corner, parts in zip(("typ", "slow", "fast"), corners):
+            (reports / f"power_{state}_{corner}.json").write_text(json.dumps(power_report(*parts), indent=2))
     return folder
 
 
@@ -140,4 +159,82 @@ def test_route_count_that_is_not_a_count_fails(tmp_path):
     folder = write_flow(tmp_path)
     (folder / "logs" / DESIGN / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 1.5}))
     with pytest.raises(figures.FlowError, match="is not a count"):
+        figures.read(folder)
+
+
+def test_known_power(tmp_path):
+    print("reading idle and calibrating power at the three Liberty corners")
+    # The reports give three digits, so each total is its parts' sum rounded
+    found = figures.read(write_flow(tmp_path))
+    assert found["idle_power_uw"] == pytest.approx(4.38)
+    assert found["idle_power_slow_uw"] == pytest.approx(3.92)
+    assert found["idle_power_fast_uw"] == pytest.approx(5.59)
+    assert found["calibrating_power_uw"] == pytest.approx(933.0)
+    assert found["calibrating_power_fast_uw"] == pytest.approx(1170.0)
+
+
+def test_printed_power(tmp_path, capsys):
+    print("checking the printed power figures")
+    assert figures.main(["figures.py", str(write_flow(tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "idle_power_uw = 4.3800" in lines
+    assert "calibrating_power_slow_uw = 742.0000" in lines
+
+
+@pytest.mark.parametrize("report", ["power_idle_typ.json", "power_calibrating_fast.json"])
+def test_missing_power_report_fails(tmp_path, capsys, report):
+    print(f"removing {report}")
+    folder = write_flow(tmp_path)
+    (folder / "reports" / DESIGN / report).unlink()
+    with pytest.raises(figures.FlowError, match=f"{report}: missing"):
+        figures.read(folder)
+    assert figures.main(["figures.py", str(folder)]) == 1
+    assert report in capsys.readouterr().err
+
+
+def test_garbled_power_report_fails(tmp_path):
+    print("cutting the idle power report short, then writing the text table in its place")
+    folder = write_flow(tmp_path)
+    path = folder / "reports" / DESIGN / "power_idle_typ.json"
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(figures.FlowError, match="not readable as JSON"):
+        figures.read(folder)
+    path.write_text("Group  Internal  Switching  Leakage  Total\nTotal  3.21e-06  1.05e-06  1.24e-07  4.38e-06\n")
+    with pytest.raises(figures.FlowError, match="not readable as JSON"):
+        figures.read(folder)
+
+
+def test_power_without_total_fails(tmp_path):
+    print("dropping the Total group, then its total")
+    folder = write_flow(tmp_path)
+    path = folder / "reports" / DESIGN / "power_idle_slow.json"
+    groups = json.loads(path.read_text())
+    total = groups.pop("Total")
+    path.write_text(json.dumps(groups))
+    with pytest.raises(figures.FlowError, match="no Total group"):
+        figures.read(folder)
+    del total["total"]
+    groups["Total"] = total
+    path.write_text(json.dumps(groups))
+    with pytest.raises(figures.FlowError, match="no metric total"):
+        figures.read(folder)
+
+
+def test_power_that_does_not_add_up_fails(tmp_path):
+    print("writing a total that is not the sum of its parts, then a negative one")
+    folder = write_flow(tmp_path)
+    path = folder / "reports" / DESIGN / "power_calibrating_typ.json"
+    groups = json.loads(path.read_text())
+    groups["Total"]["total"] = 2 * groups["Total"]["total"]
+    path.write_text(json.dumps(groups))
+    with pytest.raises(figures.FlowError, match="is not the sum of its parts"):
+        figures.read(folder)
+    groups["Total"] = {"internal": -1e-6, "switching": 0.0, "leakage": 0.0, "total": -1e-6}
+    path.write_text(json.dumps(groups))
+    with pytest.raises(figures.FlowError, match="negative power"):
+        figures.read(folder)
+    groups["Total"] = {"internal": "nan", "switching": 0.0, "leakage": 0.0, "total": 0.0}
+    path.write_text(json.dumps(groups))
+    with pytest.raises(figures.FlowError, match="is not a number"):
         figures.read(folder)
