@@ -24,8 +24,8 @@ if { [llength $gate] != 1 || [get_property $gate ref_name] ne "sg13g2_lgcp_1" } 
 }
 set period [get_property [get_clocks clk] period]
 
-proc gated_clock_density {} {
-  return [lindex [get_property [get_pins clock_gate/GCLK] activity] 0]
+proc density { pin } {
+  return [lindex [get_property [get_pins $pin] activity] 0]
 }
 
 # Write report_power at each corner for one state
@@ -45,19 +45,24 @@ proc report_state { state } {
 set_power_activity -input -activity 0 -duty 0
 set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
 set_power_activity -input_ports [get_ports {thr_code[2]}] -activity 0 -duty 1
-puts "idle: gated clock [gated_clock_density] transitions/s"
-if { [gated_clock_density] != 0 } {
+puts "idle: clock into the gate [density clock_gate/CLK] transitions/s, gated clock [density clock_gate/GCLK]"
+if { abs([density clock_gate/CLK] * $period * 1e-9 - 2.0) > 0.01 } {
+  puts "error: the clock into the gate does not run at the SDC's period"
+  exit 1
+}
+if { [density clock_gate/GCLK] != 0 } {
   puts "error: the gated clock toggles while idle"
   exit 1
 }
 report_state idle
 
-# Open the gate and let hit take a random value in each cycle, as during a search
-set_power_activity -pins [get_pins clock_gate/GATE] -activity 0 -duty 1
-set_power_activity -input_ports [get_ports hit] -activity 0.5 -duty 0.5
-puts "calibrating: gated clock [gated_clock_density] transitions/s"
-if { abs([gated_clock_density] * $period * 1e-9 - 2.0) > 0.01 } {
-  puts "error: the gated clock does not run at the clock's rate while calibrating"
+# Take the calibrating activity of every pin from ten calibrations of the netlist
+# The calibrations run back to back on random decisions, one every cycle 4 ns
+# after the rising edge, so most of them take four searches.
+read_vcd -scope segcal_cal_activity_tb/dut $::env(FLOW_ACTIVITY)
+puts "calibrating: gated clock [density clock_gate/GCLK] transitions/s"
+if { [density clock_gate/GCLK] * $period * 1e-9 < 1.8 } {
+  puts "error: the gated clock ran in less than nine cycles of ten while calibrating"
   exit 1
 }
 report_state calibrating
