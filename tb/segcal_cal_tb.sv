@@ -192,8 +192,7 @@ module segcal_cal_tb;
     real bound;
     bit  in_range;
     string codes;
-
-    int rises;
+    int  rises;
 
     begin_reference();
 
@@ -257,7 +256,7 @@ module segcal_cal_tb;
   task automatic idle_check(input int cycles);
     logic [5:0] held_p;
     logic [5:0] held_n;
-    logic [63:0] held_state;
+    logic [$bits(dut.state)-1:0] held_state;
     logic held_start;
     logic [4:0] saved_thr;
     int moves;
@@ -267,7 +266,7 @@ module segcal_cal_tb;
     #0.1;
     held_p = trim_p;
     held_n = trim_n;
-    held_state = 64'(dut.state);
+    held_state = dut.state;
     held_start = dut.start_last;
     saved_thr = thr_code;
     if (dut.gated_clock !== 1'b0) fail("the gated clock is not low at the start of an idle window");
@@ -280,7 +279,7 @@ module segcal_cal_tb;
       @(negedge clk);
       #0.2 thr_code = 5'($urandom);
       #0.1;
-      if (64'(dut.state) !== held_state || dut.start_last !== held_start) register_moves++;
+      if (dut.state !== held_state || dut.start_last !== held_start) register_moves++;
       if (dac_code !== (dut.state.decided.calibrated ? thr_code : 5'd0))
         fail($sformatf("dac_code %0d with thr_code %0d while idle", dac_code, thr_code));
     end
