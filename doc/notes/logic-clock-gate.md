@@ -8,7 +8,7 @@
 
 A first cut kept start_last on the free-running clock. It drew 78.6 uW at typical, because clock tree synthesis built a tree of eight `sg13g2_buf_8` for that one flip-flop, five of them delay buffers to match the 0.8 ns insertion delay of the gated tree (69 uW), and the flip-flop's clock pin alone took 5.3 uW. Moving start_last behind the gate leaves only one inverter and the gate on the free clock.
 
-The figures below are from `make -s flow-figures` on 2026-12-23, a clean run of 188 CPU s. The idle power is OpenROAD's `report_power` on the routed design and its extraction (`flow/power.tcl`), with clk running at 100 MHz from the SDC and every other input held still (rst_n high, start and hit low, thr_code 4). The calibrating power takes the activity of every pin from ten back-to-back calibrations of the routed netlist in Icarus on random decisions (`tb/segcal_cal_activity_tb.sv`), which must end with the same codes as the RTL.
+The figures below are from `make -s flow-figures` on 2026-12-23, a clean run of 193 CPU s (225 CPU s for the ungated logic). The idle power is OpenROAD's `report_power` on the routed design and its extraction (`flow/power.tcl`), with clk running at 100 MHz from the SDC and every other input held still (rst_n high, start and hit low, thr_code 4). The calibrating power takes the activity of every pin from ten back-to-back calibrations of the routed netlist in Icarus on random decisions (`tb/segcal_cal_activity_tb.sv`), which must end with the same codes as the RTL.
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
