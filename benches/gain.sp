@@ -4,6 +4,7 @@ Segcal amplifier charge gain
 .param qin=10f
 .param trel=50n
 .param tpulse=100n
+.param cinout=0
 
 * front end, loaded by the latch
 .include front_dc.inc
@@ -15,6 +16,9 @@ Rrst rst_s rst 1k
 * detector: pad capacitance and a 10 ns pulse drawn from the pad
 Cdet pad 0 {cdet}
 Idet pad 0 pulse(0 {qin/10n} {tpulse} 1n 1n 9n 1)
+
+* wiring from the pad across the feedback capacitor
+XCIO pad amp_out cparasitic c={cinout}
 
 .save v(amp_out) v(sfp) i(vicsa) i(visf)
 .tran 0.1n 160n

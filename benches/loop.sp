@@ -46,22 +46,22 @@ set rst_high = "$&v_high"
 * inject voltage, then current, with rst low
 alter @vloop[acmag] = 1
 alter @iloop[acmag] = 0
-ac dec 40 1k 10G
+ac dec 40 10 10G
 set plot_vrun = $curplot
 alter @vloop[acmag] = 0
 alter @iloop[acmag] = 1
-ac dec 40 1k 10G
+ac dec 40 10 10G
 set plot_irun = $curplot
 
 * inject voltage, then current, in reset
 alter vrst dc = $rst_high
 alter @vloop[acmag] = 1
 alter @iloop[acmag] = 0
-ac dec 40 1k 10G
+ac dec 40 10 10G
 set plot_vrst = $curplot
 alter @vloop[acmag] = 0
 alter @iloop[acmag] = 1
-ac dec 40 1k 10G
+ac dec 40 10 10G
 set plot_irst = $curplot
 
 * loop gain from the two injections of each state
@@ -94,8 +94,16 @@ let pm_rst = 180 + phu_rst
 let pm = min(pm_run, pm_rst)
 let ugf_run = fu_run / 1e6
 let ugf_rst = fu_rst / 1e6
-let gain_run = db(mag_run[0])
-let gain_rst = db(mag_rst[0])
+meas ac mag_run_1k find mag_run at=1k
+meas ac mag_rst_1k find mag_rst at=1k
+let gain_run = db(mag_run_1k)
+let gain_rst = db(mag_rst_1k)
+
+* open-loop gain at 10 Hz
+* In reset the switch closes the loop with a feedback factor of one at low frequency, so the
+* reset loop gain at the first point of the sweep is the amplifier's own gain. The running
+* loop is not used, because Lhold shunts its feedback capacitor below about 100 Hz.
+let gain_open = db(mag_rst[0])
 echo phase_margin_deg = $&pm
 echo pm_run_deg = $&pm_run
 echo pm_reset_deg = $&pm_rst
@@ -103,6 +111,7 @@ echo ugf_run_mhz = $&ugf_run
 echo ugf_reset_mhz = $&ugf_rst
 echo loop_gain_run_db = $&gain_run
 echo loop_gain_reset_db = $&gain_rst
+echo open_loop_gain_db = $&gain_open
 echo dc_shift_uv = $shift_uv
 .endc
 .end

@@ -12,33 +12,46 @@ XMP1 vbnc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * cascode levels
 * Each level is a diode at the cascode current density stacked on an rppd drop, so the
 * devices under the cascodes keep that drop whatever the corner does to the thresholds.
-XMBNC vbnc vbnc rbn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ density of XMC1
+* XMC1 takes its gate from the boost amplifier below, which holds fold1 at the drop of XRBN.
+XMBNC vbnc vbnc rbn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMC2
 XRBN rbn vss vss rppd w=0.5u l=61.5u b=0 $ 32 kOhm, folding nodes near 0.19 V
 XMBPC vbpc vbpc rbp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMP10
 XRBP vdd rbp vss rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.2 V across XMP7 and XMP8
 
 * input pair
 XMTAIL tail vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ five units, about 27 uA
-XMIN1 fold1 in tail tail sg13_lv_pmos w=48u l=0.35u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ weak inversion, gm near 0.3 mS, tail stays below 0.85 V at ss
-XMIN2 fold2 vref tail tail sg13_lv_pmos w=48u l=0.35u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ matches XMIN1
+XMIN1 fold1 in tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ weak inversion, gm near 0.24 mS at ss and 85 C, 4 um fingers keep the drain load on the folding nodes small
+XMIN2 fold2 vref tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matches XMIN1
 
 * folded cascode
 XMS1 fold1 ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four units, about 19 uA, long for low gm
 XMS2 fold2 ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMS1
-XMC1 out vbnc fold1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ weak inversion, saturated with out at 0.35 V
-XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches XMC1
+XMC1 out vgc fold1 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little
+XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMC1, small drain and gate on the mirror path
 XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ out reaches 0.72 V at ss before it leaves saturation
 XMP10 out vbpc pc1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMP9
-XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate, mirror pole near 100 MHz
-XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMP7
+XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ density of 4/1 um with a quarter of the gate, mirror pole well above the 68 MHz crossing
+XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMP7
+
+* gain boost of XMC1
+* Without XCG the gate of XMC1 follows fold1 through its own Cgs above the booster's bandwidth,
+* which lowers the cascode's gm there and costs phase margin. XCG must stay small all the same.
+* A large pulse turns XMC1 off and drives vgc low, and with 200 fF on 2 uA the 120 fC step of
+* the linearity bench read 11% high at ff, 40 ns after the pulse.
+XMGT gtail vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 0.8 of a unit, 4 uA, so that vgc slews back quickly after a large pulse
+XMG1 gdiode rbn gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong inversion lifts gtail, so XMG2 stays saturated with vgc near 0.5 V
+XMG2 vgc fold1 gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMG1
+XMG3 gdiode gdiode vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for a booster gain near 17
+XMG4 vgc gdiode vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMG3
+XCG vgc vss cap_cmim w=8.2u l=8.2u $ 100 fF, large against the gate of XMC1
 
 * feedback and load
 XCF in out cap_cmim w=16.33u l=16.33u $ 403 fF, centres 2.5 mV/fC between the cap corners
-XCL out vss cap_cmim w=25.8u l=25.8u $ 1 pF sets the loop bandwidth and the noise
+XCL out vss cap_cmim w=18.2u l=18.2u $ 0.5 pF sets the loop bandwidth, the followers' 0.4 pF bound the noise at the latch
 
 * reset switch and dummy
-XMRST in rst out vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a few kOhm on keeps the reset loop near 64 deg, pedestal near 0.01 fC
-XMDUM in rstb in vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMRST takes back its charge
+XMRST in rst out vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ low on resistance keeps the switch's lag out of the reset loop's crossing, pedestal within 0.02 fC
+XMDUM in rstb in vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of XMRST takes back its charge
 XMINVP rstb rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter
 XMINVN rstb rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum inverter
 

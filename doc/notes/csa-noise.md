@@ -23,3 +23,5 @@ The benches now drive vref through 1 kOhm, as the other benches of the channel d
 | ff (1.32 V) | 0.074 fC |
 
 The input pair itself is now the largest share (about 80 uV of each device at amp_out), then the sinks XMS1 and XMS2 (about 55 uV each).
+
+XCL later became 0.5 pF and XMP7 and XMP8 2/0.5 um, to make the hit faster (see the note "Charge amplifier: most of the hit latency"). At ss, 300 fF, 85 C the noise is then 0.110 fC at amp_out and 0.139 fC at the latch input (`signoff sim signoff/segcal.toml noise --corner ss --at temp=85 --at cdet=300f --samples 0`), because the followers' 0.4 pF filter most of the amplifier's wider band.
