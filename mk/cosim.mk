@@ -9,6 +9,7 @@ COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/segcal_cal_cosim.vvp
 TRIM_VVP := $(COSIM_DIR)/trim_cosim.vvp
 SEARCH_VVP := $(COSIM_DIR)/search_cosim.vvp
+CARRY_VVP := $(COSIM_DIR)/carry_cosim.vvp
 CAL_RTL := rtl/segcal_cal.sv
 CAL_FLAGS := -g2012 -Wall
 LOGIC_DIR := build/logic
@@ -29,6 +30,8 @@ cosim: icarus-tools
 	@echo "compiling $(TRIM_VVP) and $(SEARCH_VVP)"
 	$(IVERILOG) $(CAL_FLAGS) -s trim_cosim -o $(TRIM_VVP) $(CAL_RTL) rtl/segcal_cal_cosim.sv benches/trip_search.sv benches/trim_cosim.sv
 	$(IVERILOG) $(CAL_FLAGS) -s search_cosim -o $(SEARCH_VVP) benches/trip_search.sv benches/search_cosim.sv
+	@echo "compiling $(CARRY_VVP)"
+	$(IVERILOG) $(CAL_FLAGS) -s carry_cosim -o $(CARRY_VVP) benches/carry_cosim.sv
 
 # Compile and run one Icarus bench
 define run-cal-bench

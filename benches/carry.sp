@@ -1,0 +1,142 @@
+Segcal latch alone: carries of the trim banks at the latch input
+
+.param cm=0.9
+.param lsb=20u
+
+* The carry into bit k of a bank is the trip at code 2^k less the trip at
+* code 2^k - 1, in unit steps of that bank (the trip at code 1 less the trip
+* at code 0), for k = 1 to 5, with the other bank empty. Copy p takes the
+* codes on its p bank and copy n on its n bank, one search after the other.
+
+Vdd vdd 0 {vdd}
+
+* clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
+Vclk clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Rcs clks search_clk 100
+
+* search reset and start
+* The start pulse covers the falling edge at 10 ns, where the searches launch.
+Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
+Vstart search_start 0 pwl(0 0 6n 0 6.05n {vdd} 16n {vdd} 16.05n 0)
+
+* sense the clock, reset, start and both hit lines at half supply
+acarry_sense [search_clk search_rst_n search_start hit_p hit_n]
++ [carry_d_clk carry_d_rst_n carry_d_start carry_d_hit_p carry_d_hit_n]
++ carry_sense
+.model carry_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+
+* Run the searches of both copies in one Icarus instance (31 output lines)
+acarry_logic [carry_d_clk carry_d_rst_n carry_d_start carry_d_hit_p carry_d_hit_n]
++ [trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5
++ lp_d0 lp_d1 lp_d2 lp_d3 lp_d4 lp_d5 lp_d6 lp_d7 lp_d8 lp_d9 lp_d10 lp_d11
++ ln_d0 ln_d1 ln_d2 ln_d3 ln_d4 ln_d5 ln_d6 ln_d7 ln_d8 ln_d9 ln_d10 ln_d11 busy_d]
++ carry_logic
+.model carry_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/carry_cosim.vvp"] delay=50p
+
+* trim code onto the latch's own trim drivers
+acarry_trim [trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5]
++ [trim0 trim1 trim2 trim3 trim4 trim5] carry_trim
+.model carry_trim dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+
+* levels as 0 or 1 for the bench's own sources
+acarry_level [lp_d0 lp_d1 lp_d2 lp_d3 lp_d4 lp_d5 lp_d6 lp_d7 lp_d8 lp_d9 lp_d10 lp_d11
++ ln_d0 ln_d1 ln_d2 ln_d3 ln_d4 ln_d5 ln_d6 ln_d7 ln_d8 ln_d9 ln_d10 ln_d11 busy_d]
++ [lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11
++ ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 busy] carry_level
+.model carry_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
+
+* levels in codes, two's complement
+Blevel_p level_p 0 v=v(lp0)+2*v(lp1)+4*v(lp2)+8*v(lp3)+16*v(lp4)+32*v(lp5)+64*v(lp6)+128*v(lp7)
++ +256*v(lp8)+512*v(lp9)+1024*v(lp10)-2048*v(lp11)
+Blevel_n level_n 0 v=v(ln0)+2*v(ln1)+4*v(ln2)+8*v(ln3)+16*v(ln4)+32*v(ln5)+64*v(ln6)+128*v(ln7)
++ +256*v(ln8)+512*v(ln9)+1024*v(ln10)-2048*v(ln11)
+
+* Two copies, each fed the difference its search asks for, about cm, through the
+* follower's 10 kOhm output and its 0.4 pF load cap, as in the latch bench.
+* copy p: the code on the p bank
+Bpp spp 0 v={cm}+0.5*{lsb}*v(level_p)
+Bnp snp 0 v={cm}-0.5*{lsb}*v(level_p)
+Rpp spp inpp 10k
+Rnp snp innp 10k
+XCPp inpp 0 cap_cmim w=16.3u l=16.3u
+XCNp innp 0 cap_cmim w=16.3u l=16.3u
+Rcp clks clkp 500
+Xp inpp innp clkp trim0 trim1 trim2 trim3 trim4 trim5 0 0 0 0 0 0 hit_p vdd 0 segcal_latch
+Chp hit_p 0 5f
+* copy n: the code on the n bank
+Bpn spn 0 v={cm}+0.5*{lsb}*v(level_n)
+Bnn snn 0 v={cm}-0.5*{lsb}*v(level_n)
+Rpn spn inpn 10k
+Rnn snn innn 10k
+XCPn inpn 0 cap_cmim w=16.3u l=16.3u
+XCNn innn 0 cap_cmim w=16.3u l=16.3u
+Rcn clks clkn 500
+Xn inpn innn clkn 0 0 0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 hit_n vdd 0 segcal_latch
+Chn hit_n 0 5f
+
+* constants for the control section, which sees no parameters
+Vk_lsb k_lsb 0 {lsb}
+
+* A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
+.option reltol=1e-3
+
+.tran 50p 1700n
+.save v(level_p) v(level_n) v(busy) v(k_lsb)
+
+.control
+run
+let lsb_mv = v(k_lsb)[0] * 1000
+compose codes values 0 1 2 3 4 7 8 15 16 31 32
+
+* Each search ends with one period in which busy is low and the levels hold
+* its trip in codes; a search that still clipped reports -2048.
+let trips_p = vector(11)
+let trips_n = vector(11)
+let k = 0
+while k lt 11
+  let edge = k + 1
+  meas tran tend when v(busy)=0.5 fall=$&edge from=20n
+  let tread = tend + 5n
+  meas tran code_p find v(level_p) at=$&tread
+  meas tran code_n find v(level_n) at=$&tread
+  if code_p lt -2000 or code_n lt -2000
+    echo search $&k clipped
+    quit 1
+  end
+  let trips_p[k] = floor(code_p + 0.5) * lsb_mv
+  let trips_n[k] = floor(code_n + 0.5) * lsb_mv
+  let code = codes[k]
+  let trip = trips_p[k]
+  echo trip_p$&code = $&trip
+  let trip = trips_n[k]
+  echo trip_n$&code = $&trip
+  let k = k + 1
+end
+
+* unit steps, then the carry into each bit of each bank in unit steps
+let unit_p = trips_p[1] - trips_p[0]
+let unit_n = trips_n[1] - trips_n[0]
+echo unit_p_mv = $&unit_p
+echo unit_n_mv = $&unit_n
+if abs(unit_p) lt 0.5 * lsb_mv or abs(unit_n) lt 0.5 * lsb_mv
+  echo a unit step is below the resolution; no carries
+  quit 1
+end
+let carry_max = -100
+let k = 1
+while k le 5
+  let carry = (trips_p[2 * k] - trips_p[2 * k - 1]) / unit_p
+  echo carry_p$&k = $&carry
+  if carry gt carry_max
+    let carry_max = carry
+  end
+  let carry = (trips_n[2 * k] - trips_n[2 * k - 1]) / unit_n
+  echo carry_n$&k = $&carry
+  if carry gt carry_max
+    let carry_max = carry
+  end
+  let k = k + 1
+end
+echo carry_max = $&carry_max
+.endc
+.end
