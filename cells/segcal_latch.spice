@@ -29,7 +29,7 @@ XM10 outn clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XC0P p vss cap_cmim w=9.7u l=9.7u $ about 145 fF; with the 44 fF of drawn wiring on p it sets the step, (Cu/C0)(I/gm), near 0.7 mV at ss and the range over 30 mV
 XC0N n vss cap_cmim w=9.7u l=9.7u $ matches XC0P
 
-* trim bank on node p (inp side), bit k has 2^k units
+* trim bank on node p (inp side), bits of 1, 2, 4, 7, 14 and 28 units
 * Each unit hangs from the node by its top plate and is switched at its bottom plate. A bit
 * that is on grounds the plate through an NMOS, which keeps full drive at every corner; a
 * bit that is off lets the plate float in evaluation after a PMOS held it at vdd.
@@ -64,8 +64,8 @@ XMAP2N1 prep2 trimbp2 nap2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XMAP2N2 nap2 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND lower device
 XMAP2P1 prep2 trimbp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up, weak is enough
 XMAP2P2 prep2 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
-XMSP2 fp2 onp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, so every bit settles with the same time constant
-XMRP2 fp2 prep2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, as XMSP2
+XMSP2 fp2 onp2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two fingers of 0.8 um, over 10 x bit 0: its drain junctions add the plate load that keeps bit 2 from outweighing bits 0 and 1
+XMRP2 fp2 prep2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMSP2
 XUP2_0 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP2_1 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP2_2 p fp2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
@@ -78,8 +78,8 @@ XMAP3N1 prep3 trimbp3 nap3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XMAP3N2 nap3 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND lower device
 XMAP3P1 prep3 trimbp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up, weak is enough
 XMAP3P2 prep3 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
-XMSP3 fp3 onp3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, so every bit settles with the same time constant
-XMRP3 fp3 prep3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, as XMSP3
+XMSP3 fp3 onp3 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as bit 2, whose plate load also keeps bit 3 from outweighing bits 0 to 2
+XMRP3 fp3 prep3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMSP3
 XUP3_0 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP3_1 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP3_2 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
@@ -87,7 +87,6 @@ XUP3_3 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP3_4 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP3_5 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP3_6 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP3_7 p fp3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP4N trimbp4 trimp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP4P trimbp4 trimp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP4N
 XMOP4N onp4 trimbp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -112,8 +111,6 @@ XUP4_10 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP4_11 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP4_12 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP4_13 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP4_14 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP4_15 p fp4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIP5N trimbp5 trimp5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIP5P trimbp5 trimp5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIP5N
 XMOP5N onp5 trimbp5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -152,12 +149,8 @@ XUP5_24 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP5_25 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP5_26 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUP5_27 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP5_28 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP5_29 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP5_30 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUP5_31 p fp5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 
-* trim bank on node n (inn side), bit k has 2^k units
+* trim bank on node n (inn side), as on node p
 XMIN0N trimbn0 trimn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver from the logic line, minimum size, sees one gate pair
 XMIN0P trimbn0 trimn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN0N
 XMON0N onn0 trimbn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter restores the polarity for the switch
@@ -189,8 +182,8 @@ XMAN2N1 pren2 trimbn2 nan2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XMAN2N2 nan2 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND lower device
 XMAN2P1 pren2 trimbn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up, weak is enough
 XMAN2P2 pren2 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
-XMSN2 fn2 onn2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, so every bit settles with the same time constant
-XMRN2 fn2 pren2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 x bit 0, as XMSN2
+XMSN2 fn2 onn2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two fingers of 0.8 um, over 10 x bit 0: its drain junctions add the plate load that keeps bit 2 from outweighing bits 0 and 1
+XMRN2 fn2 pren2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMSN2
 XUN2_0 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN2_1 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN2_2 n fn2 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
@@ -203,8 +196,8 @@ XMAN3N1 pren3 trimbn3 nan3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XMAN3N2 nan3 clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND lower device
 XMAN3P1 pren3 trimbn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up, weak is enough
 XMAN3P2 pren3 clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
-XMSN3 fn3 onn3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, so every bit settles with the same time constant
-XMRN3 fn3 pren3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 x bit 0, as XMSN3
+XMSN3 fn3 onn3 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as bit 2, whose plate load also keeps bit 3 from outweighing bits 0 to 2
+XMRN3 fn3 pren3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMSN3
 XUN3_0 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN3_1 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN3_2 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
@@ -212,7 +205,6 @@ XUN3_3 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN3_4 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN3_5 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN3_6 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN3_7 n fn3 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN4N trimbn4 trimn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN4P trimbn4 trimn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN4N
 XMON4N onn4 trimbn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -237,8 +229,6 @@ XUN4_10 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN4_11 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN4_12 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN4_13 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN4_14 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN4_15 n fn4 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XMIN5N trimbn5 trimn5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
 XMIN5P trimbn5 trimn5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice XMIN5N
 XMON5N onn5 trimbn5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as bit 0
@@ -277,10 +267,6 @@ XUN5_24 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN5_25 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN5_26 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 XUN5_27 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN5_28 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN5_29 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN5_30 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
-XUN5_31 n fn5 cap_cmim w=1.15u l=1.15u $ unit, as bit 0
 
 * output buffers: each side sees the same load whatever the SR latch holds
 XMBP1N bufap outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, loads outp with about 1 fF

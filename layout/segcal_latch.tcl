@@ -464,6 +464,7 @@ proc slotx {s c} {
 # to its weight, so the block of bit 3 keeps both short.
 proc bitof {c r} {
     if {$c < 0 || $c > 7 || $r < 0 || $r > 9} {return {}}
+    if {($c >= 4 && $r == 9) || ($c == 6 && $r == 3) || ($c < 2 && $r == 5)} {return none}
     if {($c == 5 || $c == 6) && $r < 4} {return 3}
     if {$c >= 4} {return 5}
     if {$r >= 6} {return c0}
@@ -546,8 +547,8 @@ foreach s {-1 1} side {p n} {
 set esn [expr {$yslice + 0.8}]
 foreach s {-1 1} side {p n} {
     foreach bit {0 1 2 3 4 5} {
-        set ws [lindex {0.15 0.3 0.6 1.2 1.2 1.2} $bit]
-        set nfs [lindex {1 1 1 1 2 4} $bit]
+        set ws [lindex {0.15 0.3 0.8 0.8 1.2 1.2} $bit]
+        set nfs [lindex {1 1 2 2 2 4} $bit]
         set pitchs [expr {$ws < 0.3 ? 0.57 : 0.51}]
         set tag $side$bit
         set xv [entryx $s $bit]
@@ -669,7 +670,7 @@ foreach s {-1 1} side {p n} node {p n} {
             set bit [bitof $c $r]
             set x [slotx $s $c]
             set y [sloty $r]
-            if {$bit eq "c0"} {continue}
+            if {$bit eq "c0" || $bit eq "none"} {continue}
             if {$bit eq "tap"} {
                 set xt [expr {$s * $tapriser}]
                 set xw [expr {$x - $s * 0.15}]
@@ -696,12 +697,13 @@ foreach s {-1 1} side {p n} node {p n} {
     # than a row would leave a sliver under TM1.a.
     set xa [expr {[slotx $s 0] - $s * 0.82}]
     set xb [expr {[slotx $s 7] + $s * 0.82}]
-    for {set r 0} {$r < 10} {incr r} {
-        if {$r == 6 || $r == 9} {set xa [expr {[slotx $s 4] - $s * 0.82}]}
+    for {set r 0} {$r < 9} {incr r} {
+        if {$r == 5} {set xa [expr {[slotx $s 2] - $s * 0.82}]}
+        if {$r == 6} {set xa [expr {[slotx $s 4] - $s * 0.82}]}
         if {$r == 7 || $r == 8} {set xa [expr {$xc0 + $s * ($c0half - 0.9)}]}
         hline m6 [sloty $r] $xa $xb 1.64
     }
-    vline m6 [slotx $s 4] [expr {[sloty 0] - 0.82}] [expr {[sloty 9] + 0.82}] 1.64
+    vline m6 [slotx $s 4] [expr {[sloty 0] - 0.82}] [expr {[sloty 8] + 0.82}] 1.64
 
     # line of each bit, down to the f track of its switches
     foreach bit {0 1 2 3 4 5} {
