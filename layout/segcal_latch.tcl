@@ -461,7 +461,8 @@ proc slotx {s c} {
 # bit 5 around a block of bit 3 in rows 0 to 3 of columns 5 and 6. Every bit is one
 # connected group, and every group but that of bit 4 reaches row 0. The dummies of the
 # ring load a plate as a fixed net does, and a floating neighbour of a higher bit adds
-# to its weight, so the block of bit 3 keeps both short.
+# to its weight, so the block of bit 3 keeps both short. The banks are redundant (1, 2,
+# 4, 7, 14 and 28 units), so the top slots of bits 3, 4 and 5 stay empty.
 proc bitof {c r} {
     if {$c < 0 || $c > 7 || $r < 0 || $r > 9} {return {}}
     if {($c >= 4 && $r == 9) || ($c == 6 && $r == 3) || ($c < 2 && $r == 5)} {return none}
@@ -547,6 +548,7 @@ foreach s {-1 1} side {p n} {
 set esn [expr {$yslice + 0.8}]
 foreach s {-1 1} side {p n} {
     foreach bit {0 1 2 3 4 5} {
+        # Bits 2 and 3 take two fingers, whose junctions and gates load their plates
         set ws [lindex {0.15 0.3 0.8 0.8 1.2 1.2} $bit]
         set nfs [lindex {1 1 2 2 2 4} $bit]
         set pitchs [expr {$ws < 0.3 ? 0.57 : 0.51}]

@@ -63,4 +63,4 @@ Every carry now moves the trip forward, and all but the one into bit 3 stay unde
 
 Bit 3 is still too heavy against bits 0 to 2. Two intermediate layouts, run the same way on 2026-12-23, show the trade. With bit 3 as a single column next to the ring, the carries into bits 3, 4 and 5 took 0.71, 1.19 and 1.35 mV. With bit 3 as a single column between two columns of bit 5, they took 1.43, 0.55 and 0.63 mV. The carries into bits 3 and 4 add up to the weight of bit 4 less twice that of bits 0 to 2 (1.98 mV, 2.9 steps, on the new layout), so a placement of bit 3 alone can at best bring both just under 1.5 steps, with no margin. Bits 0 to 2 must lose less.
 
-**Still open.** The load on the plates of bits 0 to 2 is still 1.3 to 2.6 fF, against 0.55 to 2.2 fF that would keep every bit within a quarter of its units. About 0.35 fF of bit 0's is its own plate, which faces the dummy ring on two sides, and the rest is the 3.7 um line to its switch, the Metal2 line between the drains and the vias on them. Getting it well under 1 fF means a switch pair under its own unit, with the gate lines kept out of the shadow of the plate. The channel configuration (`signoff run signoff/segcal.toml`) has not been run on this layout, so the effect on the residues of the calibration is not known yet.
+**Still open.** The load on the plates of bits 0 to 2 is still 1.3 to 2.6 fF, against 0.55 to 2.2 fF that would keep every bit within a quarter of its units. About 0.35 fF of bit 0's is its own plate, which faces the dummy ring on two sides, and the rest is the 3.7 um line to its switch, the Metal2 line between the drains and the vias on them. Getting it well under 1 fF means a switch pair under its own unit, with the gate lines kept out of the shadow of the plate. The channel configuration (`signoff run signoff/segcal.toml`) has not been run on this layout, so the effect on the residues of the calibration is not known yet. The note "Carries of the drawn trim banks exceeded one step" measures every carry of this layout at ss and ff and gives the redundant banks that replaced it.
