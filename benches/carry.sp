@@ -1,14 +1,17 @@
-Segcal latch alone: carries of the trim banks at the latch input
+Segcal latch: carries of the trim banks, driven through the follower pair
 
-.param cm=0.9
 .param lsb=20u
 
 * The carry into bit k of a bank is the trip at code 2^k less the trip at
 * code 2^k - 1, in unit steps of that bank (the trip at code 1 less the trip
 * at code 0), for k = 1 to 5, with the other bank empty. Copy p takes the
 * codes on its p bank and copy n on its n bank, one search after the other.
+* The searches run at the follower inputs; a carry in unit steps is the same
+* there as at the latch input.
 
 Vdd vdd 0 {vdd}
+Ibp vdd ibias_p 5u
+Ibn vdd ibias_n 5u
 
 * clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
 Vclk clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -34,9 +37,16 @@ acarry_logic [carry_d_clk carry_d_rst_n carry_d_start carry_d_hit_p carry_d_hit_
 .model carry_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/carry_cosim.vvp"] delay=50p
 
 * trim code onto the latch's own trim drivers
+* trim code onto the latch's own trim drivers, through the logic's 500 Ohm
 acarry_trim [trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5]
-+ [trim0 trim1 trim2 trim3 trim4 trim5] carry_trim
++ [trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5] carry_trim
 .model carry_trim dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+Rt0 trim_s0 trim0 500
+Rt1 trim_s1 trim1 500
+Rt2 trim_s2 trim2 500
+Rt3 trim_s3 trim3 500
+Rt4 trim_s4 trim4 500
+Rt5 trim_s5 trim5 500
 
 * levels as 0 or 1 for the bench's own sources
 acarry_level [lp_d0 lp_d1 lp_d2 lp_d3 lp_d4 lp_d5 lp_d6 lp_d7 lp_d8 lp_d9 lp_d10 lp_d11
@@ -51,31 +61,36 @@ Blevel_p level_p 0 v=v(lp0)+2*v(lp1)+4*v(lp2)+8*v(lp3)+16*v(lp4)+32*v(lp5)+64*v(
 Blevel_n level_n 0 v=v(ln0)+2*v(ln1)+4*v(ln2)+8*v(ln3)+16*v(ln4)+32*v(ln5)+64*v(ln6)+128*v(ln7)
 + +256*v(ln8)+512*v(ln9)+1024*v(ln10)-2048*v(ln11)
 
-* Two copies, each fed the difference its search asks for, about cm, through the
-* follower's 10 kOhm output and its 0.4 pF load cap, as in the latch bench.
+* Two copies, each fed the difference its search asks for about the reset level,
+* at the follower inputs through the 1 kOhm of the amplifier's and the DAC's outputs.
 * copy p: the code on the p bank
-Bpp spp 0 v={cm}+0.5*{lsb}*v(level_p)
-Bnp snp 0 v={cm}-0.5*{lsb}*v(level_p)
-Rpp spp inpp 10k
-Rnp snp innp 10k
-XCPp inpp 0 cap_cmim w=16.3u l=16.3u
-XCNp innp 0 cap_cmim w=16.3u l=16.3u
+Bpp spp 0 v=0.35+0.5*{lsb}*v(level_p)
+Bnp snp 0 v=0.35-0.5*{lsb}*v(level_p)
+Rpp spp ampp 1k
+Rnp snp dacp 1k
+XSFp ampp dacp inpp innp ibias_p vdd 0 segcal_follower
+XCWPp inpp 0 cparasitic c=8f
+XCWNp innp 0 cparasitic c=8f
 Rcp clks clkp 500
 Xp inpp innp clkp trim0 trim1 trim2 trim3 trim4 trim5 0 0 0 0 0 0 hit_p vdd 0 segcal_latch
 Chp hit_p 0 5f
 * copy n: the code on the n bank
-Bpn spn 0 v={cm}+0.5*{lsb}*v(level_n)
-Bnn snn 0 v={cm}-0.5*{lsb}*v(level_n)
-Rpn spn inpn 10k
-Rnn snn innn 10k
-XCPn inpn 0 cap_cmim w=16.3u l=16.3u
-XCNn innn 0 cap_cmim w=16.3u l=16.3u
+Bpn spn 0 v=0.35+0.5*{lsb}*v(level_n)
+Bnn snn 0 v=0.35-0.5*{lsb}*v(level_n)
+Rpn spn ampn 1k
+Rnn snn dacn 1k
+XSFn ampn dacn inpn innn ibias_n vdd 0 segcal_follower
+XCWPn inpn 0 cparasitic c=8f
+XCWNn innn 0 cparasitic c=8f
 Rcn clks clkn 500
 Xn inpn innn clkn 0 0 0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 hit_n vdd 0 segcal_latch
 Chn hit_n 0 5f
 
 * constants for the control section, which sees no parameters
 Vk_lsb k_lsb 0 {lsb}
+
+* the follower pair, which the latch configuration does not list
+.include ../cells/segcal_follower.spice
 
 * A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
 .option reltol=1e-3

@@ -1,11 +1,13 @@
-Segcal latch alone: offset, trim step and decision time at the latch input
+Segcal latch: offset, trim step and decision time at its input, driven through the follower pair
 
-.param cm=0.9
 .param lsb=40u
 
 * supply; copy a has its own ammeter for the latch's power
 Vdd vdd 0 {vdd}
 Via vdd vdda 0
+Iba vdd ibias_a 5u
+Ibb vdd ibias_b 5u
+Ibc vdd ibias_c 5u
 
 * clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
 Vclk clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -17,49 +19,75 @@ Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 Vstart search_start 0 pwl(0 0 6n 0 6.05n {vdd} 16n {vdd} 16.05n 0)
 .include search.inc
 
-* Three copies, each fed the difference its search asks for, about cm, through the
-* follower's 10 kOhm output and its 0.4 pF load cap. A trial is held for 3 cycles,
-* about six time constants of that source. The codes span 10.24 mV at 40 uV.
+* Three copies, each fed the difference its search asks for about the reset level,
+* at the follower inputs through the 1 kOhm of the amplifier's and the DAC's outputs.
+* A trial is held for 3 cycles, about six time constants of the followers' outputs.
+* The codes span 10.24 mV at 40 uV there; the trips are referred to the latch input
+* by the follower pair's gain, taken from the operating point.
 * copy a: empty banks
-Bpa spa 0 v={cm}+0.5*{lsb}*v(level_a)
-Bna sna 0 v={cm}-0.5*{lsb}*v(level_a)
-Rpa spa inpa 10k
-Rna sna inna 10k
-XCPa inpa 0 cap_cmim w=16.3u l=16.3u
-XCNa inna 0 cap_cmim w=16.3u l=16.3u
+Bpa spa 0 v=0.35+0.5*{lsb}*v(level_a)
+Bna sna 0 v=0.35-0.5*{lsb}*v(level_a)
+Rpa spa ampa 1k
+Rna sna daca 1k
+XSFa ampa daca inpa inna ibias_a vdd 0 segcal_follower
+XCWPa inpa 0 cparasitic c=8f
+XCWNa inna 0 cparasitic c=8f
 Rca clks clka 500
-Xa inpa inna clka 0 0 0 0 0 0 0 0 0 0 0 0 hit_a vdda 0 segcal_latch
+Xa inpa inna clka offa offa offa offa offa offa offa offa offa offa offa offa hit_a vdda 0 segcal_latch
 Cha hit_a 0 5f
 * copy b: one unit on p
-Bpb spb 0 v={cm}+0.5*{lsb}*v(level_b)
-Bnb snb 0 v={cm}-0.5*{lsb}*v(level_b)
-Rpb spb inpb 10k
-Rnb snb innb 10k
-XCPb inpb 0 cap_cmim w=16.3u l=16.3u
-XCNb innb 0 cap_cmim w=16.3u l=16.3u
+Bpb spb 0 v=0.35+0.5*{lsb}*v(level_b)
+Bnb snb 0 v=0.35-0.5*{lsb}*v(level_b)
+Rpb spb ampb 1k
+Rnb snb dacb 1k
+XSFb ampb dacb inpb innb ibias_b vdd 0 segcal_follower
+XCWPb inpb 0 cparasitic c=8f
+XCWNb innb 0 cparasitic c=8f
 Rcb clks clkb 500
-Xb inpb innb clkb vdd 0 0 0 0 0 0 0 0 0 0 0 hit_b vdd 0 segcal_latch
+Xb inpb innb clkb onb offb offb offb offb offb offb offb offb offb offb offb hit_b vdd 0 segcal_latch
 Chb hit_b 0 5f
 * copy c: one unit on n
-Bpc spc 0 v={cm}+0.5*{lsb}*v(level_c)
-Bnc snc 0 v={cm}-0.5*{lsb}*v(level_c)
-Rpc spc inpc 10k
-Rnc snc innc 10k
-XCPc inpc 0 cap_cmim w=16.3u l=16.3u
-XCNc innc 0 cap_cmim w=16.3u l=16.3u
+Bpc spc 0 v=0.35+0.5*{lsb}*v(level_c)
+Bnc snc 0 v=0.35-0.5*{lsb}*v(level_c)
+Rpc spc ampc 1k
+Rnc snc dacc 1k
+XSFc ampc dacc inpc innc ibias_c vdd 0 segcal_follower
+XCWPc inpc 0 cparasitic c=8f
+XCWNc innc 0 cparasitic c=8f
 Rcc clks clkc 500
-Xc inpc innc clkc 0 0 0 0 0 0 vdd 0 0 0 0 0 hit_c vdd 0 segcal_latch
+Xc inpc innc clkc offc offc offc offc offc offc onc offc offc offc offc offc hit_c vdd 0 segcal_latch
 Chc hit_c 0 5f
+
+* trim lines of each copy through the logic's 500 Ohm
+Vtrim_on trim_on 0 {vdd}
+Roffa 0 offa 500
+Roffb 0 offb 500
+Ronb trim_on onb 500
+Roffc 0 offc 500
+Ronc trim_on onc 500
+
+* follower pair alone at a fixed 4 mV, for its gain at the operating point
+Vpg spg 0 0.352
+Vng sng 0 0.348
+Rpg spg ampg 1k
+Rng sng dacg 1k
+Ibg vdd ibias_g 5u
+XSFg ampg dacg inpg inng ibias_g vdd 0 segcal_follower
+XCWPg inpg 0 cparasitic c=8f
+XCWNg inng 0 cparasitic c=8f
 
 * constants for the control section, which sees no parameters
 Vk_lsb k_lsb 0 {lsb}
+
+* the follower pair, which the latch configuration does not list
+.include ../cells/segcal_follower.spice
 
 * A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
 .option reltol=1e-3
 
 .tran 50p 260n
 .save v(hit_a) v(hit_b) v(hit_c) v(level_a) v(level_b) v(level_c) v(busy_a) v(busy_b) v(busy_c)
-+ v(vdd) i(Via) v(k_lsb)
++ v(vdd) i(Via) v(k_lsb) v(ampg) v(dacg) v(inpg) v(inng)
 
 .control
 run
@@ -91,9 +119,15 @@ if clipped eq 1
   echo a trip lies outside the span of its search; no figures
   quit 1
 end
-let trip_a = (code_a + 1 - 128) * lsb_mv
-let trip_b = (code_b + 1 - 128) * lsb_mv
-let trip_c = (code_c + 1 - 128) * lsb_mv
+let follower_gain = (v(inpg)[0] - v(inng)[0]) / (v(ampg)[0] - v(dacg)[0])
+echo follower_gain = $&follower_gain
+if follower_gain lt 0.5 or follower_gain gt 1.1
+  echo the follower pair's gain is out of its range; no figures
+  quit 1
+end
+let trip_a = (code_a + 1 - 128) * lsb_mv * follower_gain
+let trip_b = (code_b + 1 - 128) * lsb_mv * follower_gain
+let trip_c = (code_c + 1 - 128) * lsb_mv * follower_gain
 let step_p = trip_b - trip_a
 let step_n = trip_a - trip_c
 let step = step_p

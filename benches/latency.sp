@@ -2,9 +2,8 @@ Segcal hit latency at the worst clock phase, banks empty
 
 .param cdet=200f
 .param qhit=40f
-.param toff=0
-.param tpulse=80n
 .param phases=0
+.param toff=0
 
 * supply and references from their operating point
 Vsup vdd_s 0 {vdd}
@@ -43,12 +42,18 @@ Rtn3 low trimn3 500
 Rtn4 low trimn4 500
 Rtn5 low trimn5 500
 
-* amplifier reset released at 30 ns, 50 ns ahead of the earliest pulse
-Vrst rst_s 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+* amplifier reset; the trials move it
+* The 100 fF gives the line 0.1 ns edges when its source steps.
+Vrst rst_s 0 {vdd}
 Rrst rst_s rst 1k
+Crst rst 0 100f
 
-* detector: one 10 ns pulse drawn from the pad at tpulse
-Idet pad 0 pwl(0 0 {tpulse} 0 {tpulse+1n} {qhit/10n} {tpulse+10n} {qhit/10n} {tpulse+11n} 0)
+* detector: pad capacitance and 10 ns pulses drawn from the pad while the trials set win
+* The window's 1 ns time constant gives the pulse its edges and keeps its charge.
+Vwin win_s 0 0
+Rwin win_s win 1k
+Cwin win 0 1p
+Bdet pad 0 i={qhit/10n}*v(win)
 Cdet pad 0 {cdet}
 
 * channel
@@ -56,10 +61,11 @@ Cdet pad 0 {cdet}
 
 * constants for the control section; no calibration to check
 Vk_offset k_offset 0 {toff}
-Vk_check k_check 0 0
+Vk_high k_high 0 {vdd}
 Vk_phases k_phases 0 {phases}
+Vk_check k_check 0 0
 
-.save v(hit) v(vdd) v(k_phases) v(k_check)
+.save v(hit)
 
-.include latency_search.inc
+.include latency_trials.inc
 .end

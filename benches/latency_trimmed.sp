@@ -2,14 +2,13 @@ Segcal hit latency at the worst clock phase, with the bank that calibration leav
 
 .param cdet=200f
 .param qhit=40f
-.param vlo_shift=0
-.param tpulse=330n
 .param phases=0
+.param vlo_shift=0
 
 * timeline
 * The bench starts from its operating point and calibrates from 25 ns, which two
-* searches end by about 170 ns. Release waits tsettle for the DAC after busy falls,
-* and everything after release runs as in the bench with empty banks, toff later.
+* searches end by about 170 ns. The first release waits tsettle for the DAC after
+* busy falls, at toff + 30 ns.
 .param toff=250n
 .param tsettle=85n
 .param ramp=0
@@ -27,12 +26,18 @@ Rref vref_s vref 1k
 .include cal_lines.inc
 .include cal_cosim.inc
 
-* amplifier reset held through calibration and released at toff + 30 ns
-Vrst rst_s 0 pwl(0 {vdd} {toff+30n} {vdd} {toff+30.1n} 0)
+* amplifier reset, held through calibration; the trials move it
+* The 100 fF gives the line 0.1 ns edges when its source steps.
+Vrst rst_s 0 {vdd}
 Rrst rst_s rst 1k
+Crst rst 0 100f
 
-* detector: one 10 ns pulse drawn from the pad at tpulse
-Idet pad 0 pwl(0 0 {tpulse} 0 {tpulse+1n} {qhit/10n} {tpulse+10n} {qhit/10n} {tpulse+11n} 0)
+* detector: pad capacitance and 10 ns pulses drawn from the pad while the trials set win
+* The window's 1 ns time constant gives the pulse its edges and keeps its charge.
+Vwin win_s 0 0
+Rwin win_s win 1k
+Cwin win 0 1p
+Bdet pad 0 i={qhit/10n}*v(win)
 Cdet pad 0 {cdet}
 
 * channel
@@ -40,11 +45,12 @@ Cdet pad 0 {cdet}
 
 * constants for the control section
 Vk_offset k_offset 0 {toff}
-Vk_check k_check 0 {toff+30n-tsettle}
+Vk_high k_high 0 {vdd}
 Vk_phases k_phases 0 {phases}
+Vk_check k_check 0 {toff+30n-tsettle}
 
-.save v(hit) v(vdd) v(k_phases) v(k_check) v(cal_busy) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
+.save v(hit) v(cal_busy) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)
 
-.include latency_search.inc
+.include latency_trials.inc
 .end

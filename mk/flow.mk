@@ -15,4 +15,4 @@ $(FLOW_DONE): $(FLOW_INPUTS)
 
 # Print the slack, route violations, cell area and power of the routed logic
 flow-figures: flow
-	$(PYTHON) flow/figures.py $(FLOW_WORK)
+	$(PYTHON) -m scripts.flow_figures $(FLOW_WORK)

@@ -79,3 +79,36 @@ def test_pending(tmp_path):
     assert "- `mc_200`: the 200-seed run has not been made" in datasheet.pending_text(path)
     path.write_text("\n")
     assert datasheet.pending_text(path).startswith("Nothing is open")
+
+
+def test_every_missing_input_is_named_with_its_command(tmp_path, capsys):
+    argv = ["datasheet", "--signoff", str(tmp_path / "segcal"), "--latch", str(tmp_path / "latch"),
+            "--mc", str(tmp_path / "mc"), "--template", str(tmp_path / "none.in.md")]
+    assert datasheet.main(argv) == 1
+    error = capsys.readouterr().err
+    print(error)
+    for part in ("segcal/spec/values.csv", "latch/report.json", "mc/trim", "mc/range", "none.in.md",
+                 "segcal/spec/scurve/ss/figures.json", "segcal/spec/flow/*/command.log"):
+        assert f"missing {tmp_path}/{part}" in error
+    assert "make mc CORNER=ss VDD=1.08 SEEDS=40" in error
+    assert "made by make signoff" in error
+
+
+def test_power_table_adds_the_idle_logic_to_the_channel():
+    power = {"power_uw": 200.0, "power_csa_uw": 70.0, "power_follower_uw": 20.0, "power_dac_uw": 0.0,
+             "power_latch_uw": 98.0, "power_references_uw": 12.0}
+    text = datasheet.power_text(power, {"idle_power_uw": 2.5, "calibrating_power_uw": 510.0}, "2026-12-23")
+    print(text)
+    assert "| Analog channel | 200.0 uW |" in text
+    assert "| Calibration logic, idle | 2.50 uW |" in text
+    assert "| Pixel while it takes hits | 202.5 uW" in text
+    with pytest.raises(datasheet.DataError, match="idle_power_uw"):
+        datasheet.power_text(power, {"calibrating_power_uw": 510.0}, "2026-12-23")
+
+
+def test_power_results_refuse_a_missing_share(tmp_path):
+    run = tmp_path / "spec" / "power" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("power_uw = 200\npower_csa_uw = 70\n")
+    with pytest.raises(datasheet.DataError, match="power_follower_uw"):
+        datasheet.power_results(tmp_path)

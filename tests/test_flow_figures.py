@@ -1,14 +1,11 @@
 """The reader of the flow's reports, on report folders written here with known figures."""
 
 import json
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
-
-import figures  # noqa: E402
+from scripts import flow_figures as figures
 
 DESIGN = Path("ihp-sg13g2") / "segcal_cal" / "base"
 
