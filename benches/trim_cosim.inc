@@ -1,10 +1,9 @@
 * Segcal calibration logic and bench search through d_cosim
 
-* Sense the logic inputs at half supply
-atrim_sense [cal_clk cal_rst_n cal_start hit thr0 thr1 thr2 thr3 thr4 search_start search_slow]
-+ [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 cal_d_thr2 cal_d_thr3 cal_d_thr4
-+ search_d_start search_d_slow]
-+ trim_sense
+.include cal_bridges.inc
+
+* Sense the search's start and pace at half supply
+atrim_sense [search_start search_slow] [search_d_start search_d_slow] trim_sense
 .model trim_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * Run the logic and the search in one Icarus instance
@@ -16,16 +15,6 @@ atrim_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 c
 + search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]
 + trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_cosim.vvp"] delay=50p
-
-* Drive the trim, code and busy lines from 0 to vdd
-atrim_drive [cal_d_trimp0 cal_d_trimp1 cal_d_trimp2 cal_d_trimp3 cal_d_trimp4 cal_d_trimp5
-+ cal_d_trimn0 cal_d_trimn1 cal_d_trimn2 cal_d_trimn3 cal_d_trimn4 cal_d_trimn5
-+ cal_d_code0 cal_d_code1 cal_d_code2 cal_d_code3 cal_d_code4 cal_d_busy]
-+ [cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
-+ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
-+ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_busy]
-+ trim_drive
-.model trim_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * Give the search code as 0 or 1 for the bench's own level source
 atrim_code [search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, by reviewers who were given only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added the cases from 9 on. The table gives each failing case, how serious it is, what was done, and the test or run that covers it now. A case whose part is not built yet is also a row of ``signoff/pending``.
+The architecture of the channel was reviewed before any circuit was drawn, by reviewers who were given only the requirements and the architecture. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the architecture and the specification added the cases from 9 on. The table gives each failing case, how serious it is, what was done, and the test or run that covers it now. A case whose part is not built yet is also a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
      - The complete logic repeats the search and accepts a code only when two successive searches agree within one step, four searches at most.
      - the logic testbench's cases with a hit on the sign decision and on the last decision of either search, on both banks, with the chain taken from the model; ``tests/cases/trim_hit_on_sign.toml`` (40 fC on the first sign decision, which the single search loses); ``tests/cases/channel_hit_on_sign.toml`` and ``channel_hit_on_last.toml`` (4 fC, which passes with either logic, see L11)
    * - 9
-     - At the slow corner the plan's bank (Cu 2.2 fF, C0 130 fF, I/gm 50 mV) reaches only about 19 to 26 mV of range, against 30 mV budgeted. About 1% of pixels could not be trimmed, and no row measured the range.
+     - At the slow corner the first bank (Cu 2.2 fF, C0 130 fF, I/gm 50 mV) reaches only about 19 to 26 mV of range, against 30 mV budgeted. About 1% of pixels could not be trimmed, and no row measured the range.
      - serious
      - The case held: with the bank switch on the internal node, as planned, the first latch reached 26 mV at the latch input at ss and 0 C while its step at ff was 1.05 mV. The switch moved to the bottom plate of each unit (an NMOS to ground when the bit is on, a PMOS that precharges the floating plate when it is off), so a unit counts fully at every corner, and C0 and the pair were sized against step and range together. A row of the project's own, ``trim_range``, holds the range each way referred to amp_out at the slow corner, 0 and 85 C.
      - ``trim_range`` row on the range bench; the latch bench prints the step and the range at the latch input; the design note "Bank switch at the internal node lost range at the slow corner"
@@ -148,3 +148,67 @@ The first landing, with the whole channel on the schematic, was read again and C
      - None. A decision that is read late had less overdrive than the 0.06 mV that took 4.15 ns, far inside one trim step (0.7 mV at ss), so it acts like noise on that one decision, which the repeated search absorbs.
      - the s-curve bench at ss (row ``model_agreement``); the page "Channel model and s-curve"
 
+Review of the drawn latch, the model, the logic and the datasheet
+-----------------------------------------------------------------
+
+Both configurations had passed on a clean clone when the cells, benches, layout script and configurations were read again, the worst offset and latency runs rerun with their nodes saved, and every command of the README tried on a fresh clone. The findings R1 to R10 come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The calibration logic was clocked at 100 MHz for ever. The flow's report gave its clock network alone 120 uW (slow) to 186 uW (fast), more than the analog channel, so the pixel was over the 250 uW power row.
+     - serious
+     - The logic's clock passes the kit's clock gate (sg13g2_lgcp_1), enabled only while a search runs or start changes, and every register sits behind it. dac_code is worked out from the calibrated flag and thr_code instead of being a register. The flow prints the idle power with the clock gated and every input still, and a row holds it.
+     - row ``idle_power`` (at most 10 uW) on the flow bench; the logic testbench's idle windows, which count any register that moves and any edge of the gated clock; the note "Idle calibration logic drew more than the analog channel"
+   * - R2
+     - The open-loop gain was 53.8 dB at ss and 0 C and 48.9 dB at 85 C, held down by the NMOS cascode with 0.17 V across it. The gain row had 1.1% of margin at ss, 300 fF, 85 C, and failed with 5 fF from in to out.
+     - serious
+     - A gain-boost amplifier holds the folding node under XMC1. The output load fell from 1 pF to 0.5 pF for speed, with the mirror and cascodes resized for phase margin. Gain, phase margin and latency run at 0 and 85 C.
+     - rows ``open_loop_gain`` (at least 60 dB), ``gain`` and ``gain_wired`` (the gain bench with 5 fF from in to out), ``phase_margin``, ``noise``; the note "Charge amplifier: NMOS cascode headroom at the reset level"
+   * - R3
+     - The latency bench ran with empty banks. At ss, 300 fF, 85 C it gave 23.49 ns, and 24.02 ns with trim_n 23, under 1 ns from the limit.
+     - serious
+     - The amplifier is faster (see R2). A second latency bench calibrates first, with vlo 17 mV above vref as in the channel_trim rows, and keeps the code. Both benches run their trials in one transient, because d_cosim cannot be restarted.
+     - rows ``latency`` (empty banks, every corner, 0 and 85 C) and ``latency_trimmed`` (ss, 300 fF, 0 and 85 C, vlo 17 mV above vref)
+   * - R4
+     - Each of the four largest residues of the offset row sat one code below a carry. The carry from 7 to 8 moved the trip by about 1.75 unit steps.
+     - serious
+     - The banks are redundant, with bits of 1, 2, 4, 7, 14 and 28 units, and the plate switches of bits 2 and 3 are wider, so that their plate load grows with their weight. The largest carry fell to 1.11 steps, at a cost in trim range (32.3 mV at ss and 0 C).
+     - row ``bank_carry`` of the latch configuration (at most 1.25 steps, ss and ff, 0 and 85 C); rows ``offset`` and ``trim_range``; make mc; the note "Carries of the drawn trim banks exceeded one step"
+   * - R5
+     - Gain, phase margin, hit, quiet and latency never reached slow and hot or fast and cold.
+     - serious
+     - Gain, phase margin and latency run at 0 and 85 C at every corner.
+     - rows ``gain``, ``phase_margin`` and ``latency``; hit and quiet at ss, 85 C and ff, 0 C are left to the crossings run
+   * - R6
+     - Block benches put ideal stand-ins for the IP's own blocks: a B-source and 10 kOhm for the follower in the latch bench, a B-source for the amplifier in the range bench, an ideal source for amp_out in the memory bench, a follower gate with no source impedance in the DAC bench, and trim and code lines tied straight to 0 V in the latency bench.
+     - minor
+     - The latch, carry and s-curve latch decks drive the latch through the follower pair, fed through 1 kOhm; the range and memory decks take amp_out from the amplifier held in reset, fed at vref; the DAC deck feeds the follower through 1 kOhm; every trim and code line of every deck reaches the latch and the DAC through 500 Ohm and their own drivers.
+     - the latch, carry, range, memory, dac and latency benches
+   * - R7
+     - The DAC settled in 54.8 ns at ss against a wait of 55 ns before release, and the dac_settle row allowed 100 ns.
+     - minor
+     - The wait before release is 85 ns, 1.5 times the slowest settling, and the dac_settle row's limit is that wait.
+     - row ``dac_settle`` (at most 85 ns); the channel bench's check that calibration ended tsettle before release
+   * - R8
+     - Every trim run printed "Too many iterations without convergence" at its stop.
+     - minor
+     - The line is how ngspice reports a stop condition met during run or tran; a stop met after resume prints "pause requested". The trim deck says so. The same deck run to its end without the stop gave the same codes and offset and no such line.
+     - the trim bench's comment; a side-by-side run at tt
+   * - R9
+     - make mc CORNER=xx stopped only after it had emptied the previous results.
+     - serious
+     - Every setting of make mc is checked when the Makefile is read, before any rule runs, and a run writes into build/mc.new, which replaces build/mc only when it has ended.
+     - ``tests/test_make_mc.py``: bad CORNER, SEEDS, VDD, TEMP and JOBS leave the earlier results in place
+   * - R10
+     - make typ ended with the last bench's raw figures, make datasheet named only the first missing input, and the README's setup said nothing of requirements.txt, FLOW_HOME or the tool versions.
+     - minor
+     - make typ ends with one table of every row it ran, with its netlist, and a verdict line. make datasheet names every missing input with the command that makes it. The README has a setup section, and make tools checks for KLayout and the Python packages too.
+     - ``scripts/typ_table.py``; ``tests/test_datasheet.py``; the README

@@ -81,4 +81,5 @@ cosim-smoke: cosim
 	@printf 'set num_threads=1\n' > $(COSIM_DIR)/smoke/.spiceinit
 	sed -e 's|"$$ROOT/$(COSIM_VVP)"|"../segcal_cal_cosim.vvp"|' -e 's|$$ROOT|$(CURDIR)|g' benches/cal_cosim.inc > $(COSIM_DIR)/smoke/cal_cosim.inc
 	sed 's|$$ROOT/benches/cal_cosim.inc|cal_cosim.inc|' tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke/cosim_smoke.sp
+	cp benches/cal_bridges.inc $(COSIM_DIR)/smoke/cal_bridges.inc
 	cd $(COSIM_DIR)/smoke && SPICE_USERINIT_DIR=$(CURDIR)/$(COSIM_DIR)/smoke $(NGSPICE) -b cosim_smoke.sp

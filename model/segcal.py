@@ -11,6 +11,9 @@ from scipy.stats import norm
 
 FULL_CODE = 63
 
+# Units of each bank bit, LSB first; a little under binary, so that no carry exceeds one step
+BIT_UNITS = (1, 2, 4, 7, 14, 28)
+
 
 @dataclasses.dataclass(frozen=True)
 class Params:
@@ -57,9 +60,17 @@ def load_params(path):
     return check_params(values, str(path))
 
 
+def units(code):
+    """Units switched in by a bank code, the sum of BIT_UNITS over its set bits."""
+    if not 0 <= code <= FULL_CODE or int(code) != code:
+        raise ValueError(f"a bank code is a whole number from 0 to {FULL_CODE}, not {code!r}")
+    return sum(weight for bit, weight in enumerate(BIT_UNITS) if int(code) >> bit & 1)
+
+
 def trim_shift_mv(p, code):
-    """Offset moved by a bank code at amp_out, trim_step * code / (1 + unit_ratio * code)."""
-    return p.trim_step_mv * code / (1.0 + p.unit_ratio * code)
+    """Offset moved by a bank code at amp_out, trim_step * n / (1 + unit_ratio * n) for its n units."""
+    n = units(code)
+    return p.trim_step_mv * n / (1.0 + p.unit_ratio * n)
 
 
 def trim_range_mv(p):

@@ -84,7 +84,8 @@ def real(value):
 def law_lines(index, path, p):
     """Assignments of one corner's bank law, noise and cases."""
     shifts = [segcal.trim_shift_mv(p, code) for code in range(64)]
-    if shifts[0] != 0.0 or any(later <= earlier for earlier, later in zip(shifts, shifts[1:])):
+    # A carry of the redundant bank may hold the shift, but never lowers it
+    if shifts[0] != 0.0 or shifts[-1] <= 0.0 or any(later < earlier for earlier, later in zip(shifts, shifts[1:])):
         raise ValueError(f"{path}: the bank law does not rise from 0 with the code")
     if p.noise_mv < 0.0:
         raise ValueError(f"{path}: negative noise_mv")

@@ -246,12 +246,12 @@ def latch_trips_mv(table):
     return trips
 
 
-def bank_law(step_mv, full_mv, full_code=segcal.FULL_CODE):
-    """unit_ratio of the law shift(code) = step * code / (1 + unit_ratio * code), fitted at full code."""
+def bank_law(step_mv, full_mv, full_units=segcal.units(segcal.FULL_CODE)):
+    """unit_ratio of the law shift(n) = step * n / (1 + unit_ratio * n) for n units, fitted at full code."""
     if step_mv <= 0 or full_mv <= 0:
         raise ValueError(f"bank shifts of {step_mv:.4f} mV (one unit) and {full_mv:.4f} mV (full code) must be positive")
-    ratio = (full_code * step_mv / full_mv - 1.0) / full_code
-    if 1.0 + full_code * ratio <= 0:
+    ratio = (full_units * step_mv / full_mv - 1.0) / full_units
+    if 1.0 + full_units * ratio <= 0:
         raise ValueError(f"unit ratio {ratio:.4f} gives no finite shift at full code")
     return ratio
 

@@ -100,7 +100,14 @@ def test_threshold_enc_and_bank_law():
     assert segcal.threshold_fc(p, 4, 0.3) == pytest.approx((5.0 - 0.3 - 0.2) / 2.5)
     assert segcal.enc_fc(p) == pytest.approx(0.1)
     assert segcal.trim_shift_mv(p, 1) == pytest.approx(0.8 / 1.02)
-    assert segcal.trim_range_mv(p) == pytest.approx(0.8 * 63 / (1 + 0.02 * 63))
+    assert segcal.trim_range_mv(p) == pytest.approx(0.8 * 56 / (1 + 0.02 * 56))
+    assert segcal.trim_shift_mv(p, 8) == pytest.approx(0.8 * 7 / (1 + 0.02 * 7))
+    assert segcal.trim_shift_mv(p, 7) == pytest.approx(0.8 * 7 / (1 + 0.02 * 7))
+    assert segcal.trim_shift_mv(p, 16) == pytest.approx(0.8 * 14 / (1 + 0.02 * 14))
+    assert [segcal.units(code) for code in (0, 1, 3, 8, 15, 32, 63)] == [0, 1, 3, 7, 14, 28, 56]
+    for code in (-1, 64, 2.5):
+        with pytest.raises(ValueError):
+            segcal.units(code)
 
 
 # Parameter files
@@ -259,7 +266,7 @@ def test_latch_trips_known_answer():
 
 
 def test_bank_law_recovers_its_ratio():
-    full = 0.8 * 63 / (1 + 63 * 0.015)
+    full = 0.8 * 56 / (1 + 56 * 0.015)
     assert scurve.bank_law(0.8, full) == pytest.approx(0.015)
     assert scurve.bank_law(0.8, 2 * full) != pytest.approx(0.015, abs=0.005)
     with pytest.raises(ValueError):

@@ -2,7 +2,7 @@
 
 $generated
 
-Segcal reads the charge of one pixel pad of a GEM gas-detector chip and flags a hit at each rising edge of a 100 MHz clock. It runs from a single 1.2 V supply in IHP SG13G2 (1.08 V to 1.32 V, 0 C to 85 C) and needs no trim current. A charge amplifier integrates the pad current onto a 400 fF feedback capacitor, two matched source followers carry its output and the threshold DAC's output to a StrongARM latch, and the latch decides. The offset of the whole chain is removed once, after power-up, by a calibration search that switches binary-weighted cap_cmim units onto the latch's internal nodes.
+Segcal reads the charge of one pixel pad of a GEM gas-detector chip and flags a hit at each rising edge of a 100 MHz clock. It runs from a single 1.2 V supply in IHP SG13G2 (1.08 V to 1.32 V, 0 C to 85 C) and needs no trim current. A charge amplifier integrates the pad current onto a 400 fF feedback capacitor, two matched source followers carry its output and the threshold DAC's output to a StrongARM latch, and the latch decides. The offset of the whole chain is removed once, after power-up, by a calibration search that switches cap_cmim units onto the latch's internal nodes, in bits of 1, 2, 4, 7, 14 and 28 units on each side.
 
 ![Channel transient](plots/channel_transient.png)
 
@@ -27,13 +27,13 @@ The channel is `cells/segcal_channel.spice`. The calibration logic `rtl/segcal_c
 
 | Logic port | Direction | Use |
 |---|---|---|
-| clk | input | the latch clock; every register moves on its falling edge |
+| clk | input | the latch clock; every register moves on its falling edge, and the clock is gated off while the logic is idle |
 | rst_n | input | asynchronous reset, low to clear every output |
 | start | input | a rising level starts calibration |
 | hit | input | the latch's hit output |
 | thr_code[4:0] | input | the threshold code to apply after calibration |
 | trim_p[5:0], trim_n[5:0] | output | the trim banks |
-| dac_code[4:0] | output | the DAC code: 0 while calibrating, thr_code afterwards |
+| dac_code[4:0] | output | the DAC code: 0 until a calibration has ended, thr_code afterwards, following thr_code without waiting for a clock edge |
 | busy | output | high while calibration runs |
 
 ## Operating conditions
@@ -63,19 +63,19 @@ $scurve_table
 Calibrate once after power-up, and again whenever the supply or the temperature has moved far. The sequence is:
 
 1. Ramp the supply and the references, and hold rst high and rst_n low.
-2. Release rst_n. Wait at least 70 ns after the supply has settled, because the amplifier's 1 pF load and the followers' 0.4 pF loads take that long to charge, and a search that begins earlier sees a false sign.
+2. Release rst_n. Wait at least 70 ns after the supply has settled, because the amplifier's and the followers' load capacitors take about that long to charge, and a search that begins earlier sees a false sign. The benches wait 117 ns.
 3. Raise start for one clock period. busy rises at the next falling edge, and dac_code goes to 0.
-4. Keep rst high until busy has fallen. dac_code then takes thr_code, and the DAC settles within 55 ns (the worst corner's figure of the dac_settle row).
+4. Keep rst high until busy has fallen. dac_code then takes thr_code. Wait 85 ns for the DAC to settle, 1.5 times its slowest settling (54.8 ns at ss and 0 C); the dac_settle row holds the DAC to that wait.
 5. Release rst. The channel is ready.
 
-Each search takes seven decisions: a sign decision with both banks empty, which selects trim_p when it flags and trim_n otherwise, then six bits of that bank from the MSB down. The search is repeated from empty banks until two successive searches agree within one step, four searches at most, with a code of k units on trim_p counted as +k and one on trim_n as -k. Of two agreeing codes that differ by one step the larger is loaded, and if four searches never agree, the largest of the four. Calibration therefore takes 14, 21 or 28 clock cycles, 140 to 280 ns.
+Each search takes seven decisions: a sign decision with both banks empty, which selects trim_p when it flags and trim_n otherwise, then six bits of that bank from the MSB down. The bits weigh 1, 2, 4, 7, 14 and 28 units, a little under binary, so that no carry of the drawn bank moves the trip by much more than one unit step and the search always ends within about one step of zero. The search is repeated from empty banks until two successive searches agree within one step, four searches at most, with a code k on trim_p counted as +k and one on trim_n as -k. Of two agreeing codes that differ by one step the larger is loaded, and if four searches never agree, the largest of the four. Calibration therefore takes 14, 21 or 28 clock cycles, 140 to 280 ns.
 
 | Step | Time | Condition |
 |---|---|---|
 | supply settled to start | at least 70 ns at tt; the second search corrects what the first sees of dac_out still settling at ss | rst high, rst_n high |
 | start to busy | at the next falling edge | start high over one falling edge |
 | busy | 14, 21 or 28 cycles | rst high; dac_code 0 |
-| busy falling to release of rst | at least 55 ns | dac_code equals thr_code |
+| busy falling to release of rst | at least 85 ns | dac_code equals thr_code |
 
 A hit that arrives during calibration flows through the reset switch and can corrupt a decision, which is why the search is repeated. A pixel whose offset lies beyond the trim range ends calibration with its bank at full code, and keeps the rest of its offset.
 
@@ -101,6 +101,10 @@ $mc_text
 
 $pad_text
 
+### Power
+
+$power_text
+
 ### Calibration logic
 
 $flow_text
@@ -109,7 +113,7 @@ $flow_text
 
 ![Drawn latch](plots/segcal_latch_layout.png)
 
-The latch is the only drawn block. It is 100 um by 82.4 um, drawn by `layout/segcal_latch.tcl` in Magic from the kit's device generators, with a common-centroid input pair and two mirror-image trim banks. Every bench that holds it simulates the extraction of this layout.
+The latch is the only drawn block. It is 100 um by 82.4 um, drawn by `layout/segcal_latch.tcl` in Magic from the kit's device generators, with a common-centroid input pair and two mirror-image trim banks of 56 units each. Every bench that holds it simulates the extraction of this layout.
 
 ## What stays open
 

@@ -1,12 +1,10 @@
 # Charge amplifier: breaking the loop for the phase margin
 
-## What failed
+**Seen.** An ngspice `.probe I(device,node)` on a port of XCSA does not break the amplifier's loop, so it cannot be used to measure the loop's phase margin.
 
-ngspice's `.probe I(device,node)` inserts its zero-volt source only at terminals of top-level instances. The amplifier's loop closes inside segcal_csa (through XCF and the reset switch to the gate of XMIN1), so a probe on a port of XCSA does not break it.
+**Cause.** `.probe` inserts its zero-volt source only at terminals of top-level instances. The amplifier's loop closes inside segcal_csa (through XCF and the reset switch to the gate of XMIN1).
 
-## Fix
-
-The loop deck runs the intact circuit for its DC point, then copies the run's own netlist (run.sp and cells.spice), moves the gate of XMIN1 to a new node loop_gate in the copy, connects the bench source Vloop between xcsa.loop_gate and pad, and sources the copy. The product cell is not edited, and the copy holds the same DC point as the intact circuit (dc_shift_uv, under 20 uV). Two AC runs, one with Vloop carrying 1 V and one with Iloop carrying 1 A into pad, give the loop gain by Tian's combination. The same is repeated with rst at vdd.
+**Fix.** The loop deck runs the intact circuit for its DC point, then copies the run's own netlist (run.sp and cells.spice), moves the gate of XMIN1 to a new node loop_gate in the copy, connects the bench source Vloop between xcsa.loop_gate and pad, and sources the copy. The product cell is not edited, and the copy holds the same DC point as the intact circuit (dc_shift_uv, under 20 uV). Two AC runs, one with Vloop carrying 1 V and one with Iloop carrying 1 A into pad, give the loop gain by Tian's combination. The same is repeated with rst at vdd.
 
 Two details of ngspice matter here:
 

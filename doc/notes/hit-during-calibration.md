@@ -1,10 +1,10 @@
 # A 4 fC hit during calibration did not disturb it
 
-**Seen.** The design review expected a 4 fC hit during calibration to lift amp_out by about 4.9 mV through the reset switch at the slow corner, enough to put the bank on the wrong side at the sign decision. The channel cases `channel_hit_on_sign` and `channel_hit_on_last` place such a hit on the first sign decision and on the last decision of the first search. On the transistors both passed with the repeated search and also with the single search, run by hand on 2026-12-23 at tt, so they did not test the repeated search at all. With their run folders rerun and amp_out saved, the 4 fC pulse moved amp_out down during the pulse and up after it, by -0.76 and +0.6 mV at tt and -0.46 and +1.73 mV at ss. That is less than one trim step at tt, and no decision changed.
+**Seen.** A 4 fC hit during calibration was estimated to lift amp_out by about 4.9 mV through the reset switch at the slow corner, enough to put the bank on the wrong side at the sign decision. The channel cases `channel_hit_on_sign` and `channel_hit_on_last` place such a hit on the first sign decision and on the last decision of the first search. On the transistors both passed with the repeated search and also with the single search, run by hand on 2026-12-23 at tt, so they did not test the repeated search at all. With their run folders rerun and amp_out saved, the 4 fC pulse moved amp_out down during the pulse and up after it, by -0.76 and +0.6 mV at tt and -0.46 and +1.73 mV at ss. That is less than one trim step at tt, and no decision changed.
 
-**Cause.** In reset the amplifier is a unity-gain buffer, and its loop takes the pulse current through the reset switch. What reaches amp_out is the loop's short transient, not the drop of the pulse current across a resistive switch that the review assumed.
+**Cause.** In reset the amplifier is a unity-gain buffer, and its loop takes the pulse current through the reset switch. What reaches amp_out is the loop's short transient, not the drop of the pulse current across a resistive switch that the estimate assumed.
 
-**Fix.** The two channel cases stay as they are, and two calibration cases on the trim deck now test the repeated search with the 40 fC hit that the review also named. The trim deck takes `qcal` and `tcal` for this. Each case puts vlo below vref so that calibration must trim, and expects the bank, the code of the undisturbed run and the offset within 1.5 mV. The same run folders were rerun by hand with the single-search logic of the first landing compiled in its place, at tt on 2026-12-23:
+**Fix.** The two channel cases stay as they are, and two calibration cases on the trim deck now test the repeated search with the 40 fC hit that the estimate also covered. The trim deck takes `qcal` and `tcal` for this. Each case puts vlo below vref so that calibration must trim, and expects the bank, the code of the undisturbed run and the offset within 1.5 mV. The same run folders were rerun by hand with the single-search logic of the first landing compiled in its place, at tt on 2026-12-23:
 
 | Case | Pulse | Latch input at the decision | Single search | Repeated search |
 |---|---|---|---|---|

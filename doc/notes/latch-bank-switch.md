@@ -1,8 +1,8 @@
 # Bank switch at the internal node lost range at the slow corner
 
-**Seen.** The first latch put each bank bit on its node through a PMOS switch, as the
-plan drew it: the unit's top plate on the switch, its bottom plate on vss, the PMOS gate
-pulled to vss when the bit is on. On the latch alone (five copies fed slow differential
+**Seen.** The first latch put each bank bit on its node through a PMOS switch: the
+unit's top plate on the switch, its bottom plate on vss, the PMOS gate pulled to vss when
+the bit is on. On the latch alone (five copies fed slow differential
 ramps, as the latch bench does now; C0 a 9.3 um square, input pair 20 um wide), the first
 cut gave, at the latch input:
 
@@ -30,7 +30,7 @@ integration at every corner. When the bit is off, a PMOS holds the bottom plate 
 through the precharge and lets it float during the evaluation, so the unit follows its
 node and loads it only with the switch junctions. A NAND of the bit and the clock drives
 that PMOS. No NMOS ever has to pass the vdd level of the node, which was the point of the
-plan's PMOS switch.
+first latch's PMOS switch.
 
 With the pair narrowed to 10 um and C0 a 10.3 um square, the latch bench
 (`signoff sim signoff/segcal.toml latch`) gave a largest step of 0.80 mV at tt, 0.75 mV

@@ -1,6 +1,6 @@
 # Drawn trim banks were not binary through the load on their floating bottom plates
 
-**Seen.** The sign-off run of 2026-12-23 (`signoff run signoff/segcal.toml`, on the drawn latch of that day) ended 10 of 80 seeds with trim codes 3, 7 or 23 and residues of 1.1 to 2.95 mV against the 1.5 mV limit, and the channel at ss with vlo 17 mV above vref ended on trim_n code 23. Those codes sit just below a carry, where the search keeps a bit that is larger than everything below it plus one step.
+**Seen.** The sign-off run of 2026-12-23 (`signoff run signoff/segcal.toml`, on the drawn latch of that day) ended 10 of 80 seeds with trim codes 3, 7 or 23 and residues of 1.1 to 2.95 mV against the specification's 1.5 mV, and the channel at ss with vlo 17 mV above vref ended on trim_n code 23. Those codes sit just below a carry, where the search keeps a bit that is larger than everything below it plus one step.
 
 The bank was then measured on the extraction of that layout. A copy of the run folder of `signoff sim signoff/latch.toml latch --corner ss --samples 0` (ss, 1.08 V, 0 C) was rerun by hand with `SPICE_USERINIT_DIR=<out>/spice ngspice -b run.sp`, with the three copies given trim_n codes and each search centred on the expected trip at 80 uV a code. At the latch input (2026-12-23):
 

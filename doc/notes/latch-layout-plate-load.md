@@ -14,6 +14,6 @@ This was shown by rerunning the bench's run folders by hand with single coupling
 
 The figures are step_p and step_n.
 
-**Fix in the layout.** The first answer was to give the plate of bit 0 as little load as the floorplan of that time allowed: its slice outermost, free tracks beside its f track, and its line at the outer edge of column 0. That left 3.5 fF to fixed nets on fp0 and about 4 fF on every other plate net, and the bank stopped being binary, as the note on the binary weights of the drawn banks describes. The switches of every bit now sit under the array at the end of the line of their bit, and the plates of a bit are joined in Metal5 with one short line to the switches. On the extraction of 2026-12-23 (`signoff extract signoff/latch.toml segcal_latch`), fp0 carries 1.10 fF to fixed nets (0.76 fF to vss, 0.22 fF to vdd, 0.12 fF to the gate lines) and 0.22 fF to other plates, and pre of bit 0 no longer runs beside its plate (0.04 fF).
+**Fix.** The first answer, in the layout, was to give the plate of bit 0 as little load as the floorplan of that time allowed: its slice outermost, free tracks beside its f track, and its line at the outer edge of column 0. That left 3.5 fF to fixed nets on fp0 and about 4 fF on every other plate net, and the bank stopped being binary, as the note on the binary weights of the drawn banks describes. The switches of every bit now sit under the array at the end of the line of their bit, and the plates of a bit are joined in Metal5 with one short line to the switches. On the extraction of 2026-12-23 (`signoff extract signoff/latch.toml segcal_latch`), fp0 carries 1.10 fF to fixed nets (0.76 fF to vss, 0.22 fF to vdd, 0.12 fF to the gate lines) and 0.22 fF to other plates, and pre of bit 0 no longer runs beside its plate (0.04 fF).
 
 **Still open.** The step on the extraction stays smaller than on the schematic. The schematic carries no wire load on the bottom-plate nodes (fp0 to fp5, fn0 to fn5), so its steps and ranges come out larger than those of the drawn latch.
