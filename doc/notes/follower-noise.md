@@ -12,4 +12,4 @@ The DAC gives about 64 uV (0.026 fC) of this at code 0, mostly from its switch t
 
 **Cause.** The share assumed kT/C on each 0.4 pF load. Each follower gives about 2.7 kT/C instead. The follower device sits in moderate inversion (VSG near 0.5 V, to keep the latch inputs near 0.85 V) and the current source has nearly the same gm, because the 0.12 V headroom at ss does not allow a larger overdrive. Both also show induced gate noise in the kit's PSP model.
 
-**Fix.** None: the pair was left as it is. The whole figure stays under the specification's 0.15 fC at every corner, and each way of meeting the share costs something else. A follower three times wider (12/0.5 um) with a third of the current (about 2.5 uA) gave about 0.106 fC at the latch input at tt in a trial run, but moved outp down to 0.72 V at tt and 0.63 V at ff, below the level the latch was designed for. A load of about 0.7 pF would meet the share at the present level, at the cost of area and follower settling.
+**Fix.** None: the pair was left as it is, because the whole figure stays under the specification at every corner and each way of meeting the share costs something else. A follower three times wider (12/0.5 um) with a third of the current (about 2.5 uA) gave about 0.106 fC at the latch input at tt in a trial run, but moved outp down to 0.72 V at tt and 0.63 V at ff, below the level the latch was designed for. A load of about 0.7 pF would meet the share at the present level, at the cost of area and follower settling.

@@ -16,6 +16,11 @@ The fault needs no mismatch. The follower pair and the latch alone, fed from an 
 stand-in through 1 kOhm with the DAC at code 0 (the memory bench, see below), alternate at
 every decision when the input is held 0.1 mV past the trip, at ss and tt alike.
 
+Later, on the extraction of the first symmetric drawn latch, the memory row failed in
+`signoff run signoff/segcal.toml -j 8` of 2026-12-23: at ss, 0 and 85 C the bench found a
+trip of -0.031 and -0.594 mV, and at 0.1 mV past it the first decision flagged and the
+next 15 did not.
+
 **Cause.** The precharge devices of the internal nodes, XM7 and XM8, were 1 um wide and did
 not finish in the 5 ns low phase. At ss, 1.08 V and 85 C, p and n stood 13 to 18 mV below
 vdd at the next rising edge (23 mV with a full bank), and not equally. The winner of a decision has its output node
@@ -47,6 +52,24 @@ operating point, where no decision has yet been made.
 The 1 um figures are of the latch with its estimated wire loads. Without them the latch
 gave p - n of 1.77 mV and the same 0.2 mV between the followers.
 
+On the drawn latch the row failed through two effects of the bench, not of the circuit,
+read from hand reruns of its run folders with the inner nodes saved:
+
+- At the operating point the drawn latch's SR latch sat halfway (hit at 0.53 V) until the
+  first decision, where the schematic's tips over before the first edge. The trip taken from
+  that start is not one that the running channel ever sees. With hit set either way by
+  `.ic`, the trip from rest was +0.08 to +0.11 mV.
+- Under a running clock the followers carry the latch's steady kickback, which moved sfp -
+  sfn by -86 uV (0 C) and -76 uV (85 C) after a run of misses, against -33 uV on the
+  schematic. The trip in steady clocking therefore lay about 0.2 mV, 0.1 mV above the trip
+  from rest, which left the held input at the steady trip. Calibration trims this offset
+  like any other, because it also decides under a running clock.
+
+The internal nodes of the drawn latch themselves showed no memory: at every edge p and n
+stood at 1079.96 mV with p - n at 0.000 mV, after flags and after misses. The difference
+in sfp - sfn between a run of flags and a run of misses was 24 uV at 0 C and 27 uV at
+85 C, of the same order as the schematic's.
+
 **Fix.** XM7 and XM8 are 4 um wide (they were 1 um, with as, ad, ps and pd scaled to
 1.36p and 8.68u). The internal nodes now reach vdd within 0.1 mV by the next edge at ss,
 85 C (0.04 mV with a full bank on p), the two nodes start within 2 uV of each other, and the trace left in the followers
@@ -71,12 +94,24 @@ the followers see early in the precharge, because it is weak while the nodes are
 4 um was taken because it leaves a fifth of the memory bench's 0.1 mV margin at a small
 cost in the clock load.
 
+For the drawn latch the memory bench was changed, not the circuit. The bench sets hit low
+at the operating point with `.ic`, and takes the trip by bisection on the sixth of six
+decisions at each input, so that the trip is the steady one and the 0.1 mV margin tests
+only the memory. With it the extraction gave 16 flags and no alternation at ss, 0 and 85 C
+(trips 0.219 and 0.188 mV,
+`signoff sim signoff/segcal.toml memory --corner ss --at temp=0,85 --samples 0`,
+2026-12-23). The same bench on the cell with the 1 um precharge devices still gave 8 flags
+and 15 alternations at ss, 85 C (through the configuration copy of the runs below,
+2026-12-23), so the row still catches the fault that it was made for.
+
 **Memory bench.** `benches/memory.sp` holds the follower pair and the latch (empty banks,
-DAC at code 0) as the range bench does. It first finds the trip by bisection on the first
-decision of short runs from the operating point, which carry no memory, over -4 to 4 mV in
-nine steps (16 uV). It then holds amp_out 0.1 mV, one step of the trim bench's ramp, past
-that trip for 16 decisions and prints `flagged` and `alternations`. A decision that cannot
-be read or does not resolve stops the deck with an error. One run costs about 38 CPU s.
+DAC at code 0) as the range bench does. As first made, it found the trip by bisection on
+the first decision of short runs from the operating point, which carry no memory, over -4
+to 4 mV in nine steps (16 uV); it now takes the trip from the sixth of six decisions, with
+hit set low by `.ic`, as the Fix above describes. It then holds amp_out 0.1 mV, one step
+of the trim bench's ramp, past that trip for 16 decisions and prints `flagged` and
+`alternations`. A decision that cannot be read or does not resolve stops the deck with an
+error. One run costs about 38 CPU s.
 
 | Latch | ss, 0 C | ss, 85 C | tt, 27 C | tt, 0 C | tt, 85 C |
 |---|---|---|---|---|---|
@@ -116,14 +151,3 @@ before the change is read as the memory's doing, because its search decides on h
 inputs after decisions of either sign, and after the change it agrees with the ramp bench. The range and power figures after the change are
 `signoff sim signoff/segcal.toml range --corner ss --samples 0` and `power --corner tt`
 of 2026-12-23, without wire loads. The wider devices add about 2.5 uW to the latch at tt.
-
-## The drawn latch and the memory bench
-
-**Seen.** On the extraction of the first symmetric drawn latch, the memory row failed in `signoff run signoff/segcal.toml -j 8` of 2026-12-23: at ss, 0 and 85 C the bench found a trip of -0.031 and -0.594 mV, and at 0.1 mV past it the first decision flagged and the next 15 did not.
-
-**Cause.** Two effects of the bench, not of the circuit, read from hand reruns of its run folders with the inner nodes saved:
-- At the operating point the drawn latch's SR latch sat halfway (hit at 0.53 V) until the first decision, where the schematic's tips over before the first edge. The trip taken from that start is not one that the running channel ever sees. With hit set either way by `.ic`, the trip from rest was +0.08 to +0.11 mV.
-- Under a running clock the followers carry the latch's steady kickback, which moved sfp - sfn by -86 uV (0 C) and -76 uV (85 C) after a run of misses, against -33 uV on the schematic. The trip in steady clocking therefore lay about 0.2 mV, 0.1 mV above the trip from rest, which left the held input at the steady trip. Calibration trims this offset like any other, because it also decides under a running clock.
-The internal nodes themselves showed no memory: at every edge p and n stood at 1079.96 mV with p - n at 0.000 mV, after flags and after misses. The difference in sfp - sfn between a run of flags and a run of misses was 24 uV at 0 C and 27 uV at 85 C, of the same order as the schematic's.
-
-**Fix.** The bench sets hit low at the operating point with `.ic`, and takes the trip by bisection on the sixth of six decisions at each input, so that the trip is the steady one and the 0.1 mV margin tests only the memory. With it the extraction gave 16 flags and no alternation at ss, 0 and 85 C (trips 0.219 and 0.188 mV, `signoff sim signoff/segcal.toml memory --corner ss --at temp=0,85 --samples 0`, 2026-12-23). The same bench on the cell with the 1 um precharge devices still gave 8 flags and 15 alternations at ss, 85 C (through the configuration copy of the runs above, 2026-12-23), so the row still catches the fault that it was made for.

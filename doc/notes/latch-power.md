@@ -14,8 +14,9 @@ buffer, the twelve bank NANDs and the output stages take the rest.
 
 **Fix.** Nothing was changed to bring the latch under its 60 uW, which is the design's
 budget, not a limit of the specification. The other parts of the channel together sit
-27.5 uW under their budgets (amplifier 14.9, followers 4.6, DAC 5.0, references 2.9), more
-than the latch's 24.9 uW over, so the total stays under the design's budget of 185 uW for
-the channel and keeps 27% margin to the specification's 250 uW. Half of C0 could be saved
-only by a smaller I/gm, that is a pair deeper in weak inversion, which slows the decision
-at ss; that trade is left for the drawn latch.
+27.5 uW under their budgets (amplifier 14.9 under 80 uW, followers 4.6 under 25 uW, DAC
+5.0 under 5 uW, references 2.9 under 15 uW), more than the latch's 24.9 uW over, so the
+total stays under the design's budget of 185 uW for the channel and keeps 27% margin to
+the specification's 250 uW. Half of C0 could be saved only by a smaller I/gm, that is a
+pair deeper in weak inversion, which slows the decision at ss; that trade is left for the
+drawn latch.
