@@ -59,6 +59,9 @@ Cdet pad 0 {cdet}
 * channel
 .include channel.inc
 
+* A relative tolerance of 1e-3 cuts the run time; see the note on bench cost.
+.option reltol=1e-3
+
 * constants for the control section; no calibration to check
 Vk_offset k_offset 0 {toff}
 Vk_high k_high 0 {vdd}

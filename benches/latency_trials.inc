@@ -1,9 +1,10 @@
 * Segcal hit latency: pulse phase bisected in one run
 
-* Trial k starts at toff + 130 ns * k with the amplifier in reset. It releases the
-* amplifier 30 ns in, starts a 10 ns pulse tpulse in, reads the flag 8 ns after the
-* edge 105 ns in, and puts the amplifier back in reset at 125 ns, after the flag of
-* the next edge and 35 ns ahead of the next release. The calibration logic runs in d_cosim, which cannot be restarted, so
+* Trial k starts at toff + 100 ns * k with the amplifier in reset. It releases the
+* amplifier 50 ns in, starts a 10 ns pulse tpulse in, reads the flag 8 ns after the
+* edge 105 ns in, and puts the amplifier back in reset at 114 ns, 36 ns ahead of the
+* next release. The trial that times its flag keeps the amplifier released until
+* 125 ns, after the flag of the next edge. The calibration logic runs in d_cosim, which cannot be restarted, so
 * the trials run in one transient that pauses at each event, the control section
 * moving the reset and pulse sources between pauses.
 * The latest pulse start that is still flagged at the edge is found to 0.4 ns, for
@@ -15,7 +16,7 @@
 let toff = @vk_offset[dc]
 let vhigh = @vk_high[dc]
 let half = vhigh / 2
-let period = 130n
+let period = 100n
 let lo = 90n
 let hi = 102.5n
 let trials = 7
@@ -23,7 +24,7 @@ let total = trials
 if @vk_phases[dc] gt 0.5
   let total = trials + 4
 end
-let tend = toff + period * total
+let tend = toff + period * (total - 1) + 130n
 let tfirst = toff + 20n
 stop when time = $&tfirst
 tran 0.05n $&tend
@@ -76,10 +77,13 @@ while trial lt total
     let tpulse = 80n + 2.5n * (trial - trials)
   end
   let start = base + tpulse
-  let t_release = base + 30n
+  let t_release = base + 50n
   let t_off = start + 10n
   let t_read = base + 113n
-  let t_reset = base + 125n
+  let t_reset = base + 114n
+  if trial ge trials - 1
+    let t_reset = base + 125n
+  end
 
   * release
   stop when time = $&t_release

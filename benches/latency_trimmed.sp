@@ -8,8 +8,8 @@ Segcal hit latency at the worst clock phase, with the bank that calibration leav
 * timeline
 * The bench starts from its operating point and calibrates from 25 ns, which two
 * searches end by about 170 ns. The first release waits tsettle for the DAC after
-* busy falls, at toff + 30 ns.
-.param toff=250n
+* busy falls, at toff + 50 ns.
+.param toff=230n
 .param tsettle=85n
 .param ramp=0
 .param cal=1
@@ -43,11 +43,14 @@ Cdet pad 0 {cdet}
 * channel
 .include channel.inc
 
+* A relative tolerance of 1e-3 cuts the run time; see the note on bench cost.
+.option reltol=1e-3
+
 * constants for the control section
 Vk_offset k_offset 0 {toff}
 Vk_high k_high 0 {vdd}
 Vk_phases k_phases 0 {phases}
-Vk_check k_check 0 {toff+30n-tsettle}
+Vk_check k_check 0 {toff+50n-tsettle}
 
 .save v(hit) v(cal_busy) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
 + v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5)

@@ -44,6 +44,7 @@ def main():
     parser.add_argument("params", type=Path, help="folder of the committed parameter files")
     parser.add_argument("plot", type=Path, help="PNG to write")
     parser.add_argument("--by", default="make scurve", help="what made the plot, for its caption")
+    parser.add_argument("--command", default="", help="the command that made the runs, if not make scurve's")
     args = parser.parse_args()
 
     runs = {corner: read_run(args.run, corner) for corner in CORNERS}
@@ -52,7 +53,8 @@ def main():
     args.params.mkdir(parents=True, exist_ok=True)
     for corner, (folder, params, _, stamp) in runs.items():
         values = json.loads((folder / "params.json").read_text())
-        values["generated_by"] = f"{args.by} ({COMMAND} --out {args.run}), run folder {folder}, {stamp}"
+        command = args.command or f"{COMMAND} --out {args.run}"
+        values["generated_by"] = f"{args.by} ({command}), run folder {folder}, {stamp}"
         target = args.params / f"{corner}.json"
         target.write_text(json.dumps(values, indent=2) + "\n")
         print(f"wrote {target}")

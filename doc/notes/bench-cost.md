@@ -32,3 +32,18 @@ The cost of a run before and after, at one corner. The "before" column is the RE
 | latch | 6 (latch configuration) | 306 | 103 |
 | latency | 6 | 218 | 141 |
 | channel | 8 | 210 | 183 |
+
+**After, for the latency decks.** The latency decks now run their trials in one transient that pauses at each event (the trimmed deck must, since its d_cosim logic cannot be restarted), with 100 ns trials and the bisection over crossing times of 2.5 to 15 ns. They also set `reltol=1e-3`. Side by side at the same eight points, `signoff sim signoff/segcal.toml latency --corner ss,ff --at temp=85,0 --at cdet=300f,100f --samples 0` on 2026-12-23 gave the same delays within 0.01 ns at either tolerance, for 128 and 75 CPU s a run at ss, 300 fF and 85 C:
+
+| Point | delay_ns, reltol 1e-4 | delay_ns, reltol 1e-3 |
+|---|---|---|
+| ss, 300 fF, 85 C | 21.628 | 21.629 |
+| ss, 300 fF, 0 C | 20.564 | 20.569 |
+| ss, 100 fF, 85 C | 21.185 | 21.186 |
+| ss, 100 fF, 0 C | 19.758 | 19.762 |
+| ff, 300 fF, 85 C | 18.335 | 18.343 |
+| ff, 300 fF, 0 C | 17.715 | 17.724 |
+| ff, 100 fF, 85 C | 17.908 | 17.915 |
+| ff, 100 fF, 0 C | 17.299 | 17.309 |
+
+The 1e-4 column is from the latency runs of `signoff run signoff/segcal.toml` of that day, which still had 130 ns trials; the 100 ns trials at 1e-4 gave 21.628 ns at ss, 300 fF and 85 C as well (128 CPU s).
