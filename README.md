@@ -73,7 +73,7 @@ The rows from open_loop_gain on are the project's own. The drawn latch's own row
 | offset_drawn, the empty latch's trip without mismatch | within 0.3 mV | 0.079 mV (0.039 to 0.079) | ff, 85 C |
 | bank_carry, the largest carry of either bank in unit steps | at most 1.25 | 1.108 (1.029 to 1.108) | ff, 0 C |
 
-The latency with the bank that calibration leaves, 22.52 ns at ss, 300 fF and 85 C, keeps 2.48 ns of margin to the 25 ns row, short of the 3 ns aimed at; `signoff/pending` lists it. `make mc CORNER=ss VDD=1.08 SEEDS=40 JOBS=3` of 2026-12-23 (6,085 CPU s) gave a trimmed sigma of 0.34 mV (0 C) and 0.38 mV (85 C) and a worst residue of 0.75 mV, against an untrimmed sigma of 5.4 to 5.5 mV and a worst of 14.5 mV; the datasheet gives the table. The datasheet, `doc/datasheet.md`, gives the power of each block and the rest of the results as a user guide, with plots.
+The latency with the bank that calibration leaves, 22.52 ns at ss, 300 fF and 85 C, keeps 2.48 ns of margin to the 25 ns row, short of the 3 ns aimed at; `signoff/pending` lists it. With vlo 30 mV above vref, which calibration meets with trim_n code 47 (42 of the bank's 56 units), the same bench gave 22.65 ns (`signoff sim signoff/segcal.toml latency_trimmed --corner ss --at temp=85 --at cdet=300f --at vlo_shift=30m --samples 0`, 2026-12-23, before the decks took reltol=1e-3). `make mc CORNER=ss VDD=1.08 SEEDS=40 JOBS=3` of 2026-12-23 (6,085 CPU s) gave a trimmed sigma of 0.34 mV (0 C) and 0.38 mV (85 C) and a worst residue of 0.75 mV, against an untrimmed sigma of 5.4 to 5.5 mV and a worst of 14.5 mV; the datasheet gives the table. The datasheet, `doc/datasheet.md`, gives the power of each block and the rest of the results as a user guide, with plots.
 
 ![Drawn latch](doc/plots/segcal_latch_layout.png)
 
@@ -134,8 +134,8 @@ The table gives the CPU seconds of one run of each bench, measured with `/usr/bi
 | dac | 3 | 6 (ss) |
 | channel | 8 | 187 (tt; a run of the earlier landing, with a 55 ns wait before release) |
 | trim | 80 (ss only) | 35 (ss; a run of the earlier landing) |
-| latency | 12 | 128 (ss) |
-| latency_trimmed | 2 (ss only) | 236 (ss) |
+| latency | 12 | 75 (ss) |
+| latency_trimmed | 2 (ss only) | 115 (ss) |
 | power | 1 | 220 (tt) |
 | range | 2 (ss only) | 81 (ss) |
 | memory | 2 (ss only) | 65 (ss) |
