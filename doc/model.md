@@ -16,7 +16,7 @@ The residue is the offset that calibration leaves, referred to amp_out and posit
 | `fifty_percent_fc(p, code, side)`, `width_fc(p, code, side)` | the 50% point, and half the charge between the 16% and 84% points (sigma for a Gaussian s-curve) |
 | `dispersion_fc(p)` | trim_step / (sqrt(3) gain), the rms threshold of a population whose residues are uniform over one step either side |
 | `enc_fc(p)` | noise / gain |
-| `trim_shift_mv(p, code)`, `trim_range_mv(p)` | trim_step code / (1 + unit_ratio code), and its value at code 63 |
+| `units(code)`, `trim_shift_mv(p, code)`, `trim_range_mv(p)` | the units n that a code switches in, its bits weighing 1, 2, 4, 7, 14 and 28; trim_step n / (1 + unit_ratio n); and its value at code 63 (56 units) |
 
 You load the parameters of a corner with `from model import segcal` and `segcal.load_params("model/params/ss.json")`.
 
@@ -32,12 +32,12 @@ Each corner has one file in `model/params`, written by `make scurve` with a `gen
 | follower_gain | d(sfp - sfn) / d(amp_out - dac_out) | the same deck, from the pulse |
 | dac_step_mv | (dac_out at code 4 - dac_out at code 0) / 4 | DAC loaded by the follower pair |
 | trim_step_mv | one unit from an empty bank, at the latch input divided by follower_gain | latch alone, bench searches |
-| unit_ratio | Cu/C0 of the bank law, fitted so that the law meets the measured shift at code 63 | the same latch deck |
+| unit_ratio | Cu/C0 of the bank law, fitted so that the law meets the measured shift at code 63, 56 units | the same latch deck |
 | noise_mv | .noise of v(sfp, sfn) from 100 kHz to 1 GHz, divided by follower_gain | front end, 200 fF, reset open, DC point held by a 1 GH inductor |
 
 The front-end deck releases the amplifier twice with the edges of the bisection, once without and once with the pulse, and reads amp_out 55 ns after each release, the bisection's decision time. Gain and pedestal are therefore taken at the moment the latch decides. The amplifier has settled to within 0.2% of its final step by then.
 
-The latch deck drives one latch through 10 kOhm and 0.4 pF a side, as the followers do, and runs one 7-bit search of `benches/trip_search.sv` three times: with empty banks (20 uV steps), with one unit on bank p (20 uV steps) and with code 63 on bank p (0.4 mV steps). Each trip is one search code above the last code that did not flag, and a trip at either end of a span stops the bench.
+The latch deck drives one latch through the follower pair, whose inputs it feeds through 1 kOhm, and runs one 7-bit search of `benches/trip_search.sv` three times at the follower inputs, so that its trips are referred to amp_out: with empty banks (20 uV steps), with one unit on bank p (20 uV steps) and with code 63 on bank p (0.4 mV steps). latch_step_mv, the step at the latch input, is trim_step_mv times the follower gain. Each trip is one search code above the last code that did not flag, and a trip at either end of a span stops the bench.
 
 ## Transistor threshold
 
@@ -57,27 +57,27 @@ The model's 50% point is taken on the side that calibration used, read from the 
 
 ## Results
 
-From `make scurve` of 2026-12-23, 06:30 UTC (run folders `build/scurve/spec/scurve/CORNER`), on the drawn latch's extraction and the schematics of the other blocks:
+From the scurve runs of `signoff run signoff/segcal.toml -j 5` of 2026-12-23, 15:56 UTC (run folders `build/signoff/segcal/spec/scurve/CORNER`), on the drawn latch's extraction and the schematics of the other blocks:
 
 | Corner | tt | ss | ff |
 |---|---|---|---|
-| gain_mv_per_fc | 2.470 | 2.246 | 2.736 |
-| pedestal_mv | -0.012 | -0.004 | -0.026 |
-| follower_gain | 0.978 | 0.952 | 0.982 |
+| gain_mv_per_fc | 2.482 | 2.259 | 2.754 |
+| pedestal_mv | -0.010 | -0.001 | -0.029 |
+| follower_gain | 0.984 | 0.960 | 0.987 |
 | dac_step_mv | 1.244 | 1.244 | 1.244 |
-| trim_step_mv (latch_step_mv at the latch input) | 0.777 (0.76) | 0.714 (0.68) | 0.815 (0.80) |
-| unit_ratio, trim_range_mv | 0.0030, 41.2 | 0.0030, 37.7 | 0.0027, 43.9 |
-| noise_mv, enc_fc | 0.275, 0.111 | 0.253, 0.113 | 0.317, 0.116 |
-| calibration codes, side | 0 / 0, trim_p | 0 / 0, trim_p | 1 on trim_p |
-| model 50% point | 1.863 fC | 2.059 fC | 1.680 fC |
-| transistor threshold | 1.830 fC | 2.170 fC | 1.770 fC |
-| threshold_error_fc (limit 0.3) | 0.033 | 0.111 | 0.090 |
-| transistor_residue_mv | 0.47 | 0.11 | 0.16 |
-| scurve_width_fc | 0.146 | 0.148 | 0.147 |
-| dispersion_fc (stretch limit 0.4) | 0.182 | 0.184 | 0.172 |
-| CPU s of the bench | 178 | 175 | 141 |
+| trim_step_mv (latch_step_mv at the latch input) | 0.76 (0.75) | 0.72 (0.69) | 0.78 (0.77) |
+| unit_ratio, trim_range_mv | 0.0036, 35.4 | 0.0040, 32.9 | 0.0033, 36.9 |
+| noise_mv, enc_fc | 0.286, 0.115 | 0.263, 0.117 | 0.334, 0.121 |
+| calibration codes, side | 2 on trim_p | 1 on trim_p | 4 on trim_p |
+| model 50% point | 1.855 fC | 2.045 fC | 1.676 fC |
+| transistor threshold | 1.770 fC | 1.990 fC | 1.550 fC |
+| threshold_error_fc (limit 0.3) | 0.085 | 0.055 | 0.126 |
+| transistor_residue_mv | 0.59 | 0.48 | 0.74 |
+| scurve_width_fc | 0.148 | 0.151 | 0.148 |
+| dispersion_fc (stretch limit 0.4) | 0.177 | 0.184 | 0.163 |
+| CPU s of the bench | 162 | 163 | 160 |
 
-The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.78, 0.71 and 0.82 mV on trim_p), and the error can reach trim_step / (2 gain), 0.15 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
+The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.76, 0.72 and 0.78 mV on trim_p), and the error can reach trim_step / (2 gain), 0.14 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
 
 The CPU time of the bench divides into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 500 CPU s (`/usr/bin/time make scurve JOBS=2`). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
 
@@ -99,4 +99,4 @@ It takes about 500 CPU s and 6 minutes with `JOBS=2`. The bench alone runs at on
 
 ## What the model leaves out
 
-The bank law is fitted at codes 1 and 63 only. The drawn bank's carries are not binary (see the note "Drawn trim banks were not binary through the load on their floating bottom plates"), so the step between two codes inside the bank can differ from trim_step_mv, and the fitted unit_ratio is small (about 0.003) because the upper bits weigh more than the law expects. The noise is an estimate from .noise, since ngspice has no periodic noise analysis and the transient bisection is noiseless. The DAC deck runs without a clock, so it gives the mean DAC step and misses the 0.02 to 0.03 mV by which the step at the clock edge differs (0.01 fC).
+The bank law is fitted at codes 1 and 63 only. The drawn bank's units do not all weigh the same (see the note "Carries of the drawn trim banks exceeded one step"), so the step between two codes inside the bank can differ from the law by up to about a tenth of a step at a carry, and the fitted unit_ratio (0.0033 to 0.0040) absorbs the rest. The noise is an estimate from .noise, since ngspice has no periodic noise analysis and the transient bisection is noiseless. The DAC deck runs without a clock, so it gives the mean DAC step and misses the 0.02 to 0.03 mV by which the step at the clock edge differs (0.01 fC).
