@@ -136,7 +136,7 @@ The first landing, with the whole channel on the schematic, was read again and C
      - The channel cases with a 4 fC hit on the sign decision and on the last decision passed with the single search too. On the transistors the hit moves amp_out by under 1 mV at tt (-0.46 and +1.73 mV at ss), not the 4.9 mV that finding 8 estimated, so these cases never tested the repeated search.
      - serious
      - The two cases stay. Two calibration cases on the trim deck use the 40 fC hit of finding 8, with vlo below vref so that calibration must trim, and expect the bank, the code of the undisturbed run and the offset. Both fail with the single search and pass with the repeated one.
-     - ``tests/cases/trim_hit_on_sign.toml``, ``tests/cases/trim_hit_on_last.toml``; the note "A 4 fC hit during calibration did not disturb it"
+     - ``tests/cases/trim_hit_on_sign.toml`` and, on the redundant bank, ``tests/cases/trim_hit_on_last_odd.toml`` (``tests/cases/trim_hit_on_last.toml``, made for the binary bank, is a listed miss in ``signoff/pending``); the note "A 4 fC hit during calibration did not disturb it"
    * - L12
      - The first repeated search put its comparison of two searches behind hit, which reaches the logic about 4 ns after the rising edge and leaves about 1 ns before the falling edge. The flow gave -2.50 ns of setup slack at the slow corner.
      - serious

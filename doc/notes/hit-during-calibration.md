@@ -12,3 +12,5 @@
 | `trim_hit_on_last`, vlo 3.8 mV below | 86 to 97 ns, across the last decision at 95 ns | +4.11 mV moved to +0.07 mV, read as no hit | trim_p 4, offset -0.9 mV | trim_p 5, offset -0.15 mV, as without the hit |
 
 In the first case the first search ends on trim_n 0 and the next two agree on trim_p 4. In the second the first search ends one step short, on trim_p 4, the second ends on trim_p 5, and the larger of the two is loaded. The single search fails the first case on its bank and offset, and the second on its code.
+
+**After the redundant bank.** With bits of 1, 2, 4, 7, 14 and 28 units and the gain-boosted amplifier, the trim bench at tt without the hit ends on trim_p 7 at vlo 3 mV below vref and on trim_p 8 at 3.8 mV below (2026-12-23). The case on the sign decision still disturbs the first search (trim_n, code 0), and the second and third searches end on trim_p 7, which is loaded, so its expected code became 7. The case on the last decision at 3.8 mV now ends both searches on 8, because bit 0 of the undisturbed code is clear and the hit only confirms it, so it no longer reaches the one-step rule and stays as a listed miss. A new case at 3 mV below vref, with the same pulse at 86 ns, ends the first search on 6 and the second on 7 and loads 7; the searches were read from the trim lines of a rerun with them written out.
