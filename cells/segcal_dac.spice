@@ -62,69 +62,70 @@ XR31 t31 vhi vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so t
 
 * switch tree
 * NMOS pass devices. The taps sit at 0.35 to 0.39 V, so even at 1.08 V the gate drive is 0.69 V.
-* Each is 2 um wide so that five in series settle dac_out within 0.1 mV in about 40 ns at ss.
-XMS0 vlo cb0 s0_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS1 t1 ct0 s0_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS2 t2 cb0 s0_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS3 t3 ct0 s0_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS4 t4 cb0 s0_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS5 t5 ct0 s0_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS6 t6 cb0 s0_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS7 t7 ct0 s0_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS8 t8 cb0 s0_4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS9 t9 ct0 s0_4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS10 t10 cb0 s0_5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS11 t11 ct0 s0_5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS12 t12 cb0 s0_6 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS13 t13 ct0 s0_6 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS14 t14 cb0 s0_7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS15 t15 ct0 s0_7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS16 t16 cb0 s0_8 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS17 t17 ct0 s0_8 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS18 t18 cb0 s0_9 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS19 t19 ct0 s0_9 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS20 t20 cb0 s0_10 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS21 t21 ct0 s0_10 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS22 t22 cb0 s0_11 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS23 t23 ct0 s0_11 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS24 t24 cb0 s0_12 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS25 t25 ct0 s0_12 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS26 t26 cb0 s0_13 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS27 t27 ct0 s0_13 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS28 t28 cb0 s0_14 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS29 t29 ct0 s0_14 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS30 t30 cb0 s0_15 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, even side, on when code0 is low
-XMS31 t31 ct0 s0_15 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 0, odd side
-XMS32 s0_0 cb1 s1_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS33 s0_1 ct1 s1_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS34 s0_2 cb1 s1_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS35 s0_3 ct1 s1_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS36 s0_4 cb1 s1_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS37 s0_5 ct1 s1_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS38 s0_6 cb1 s1_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS39 s0_7 ct1 s1_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS40 s0_8 cb1 s1_4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS41 s0_9 ct1 s1_4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS42 s0_10 cb1 s1_5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS43 s0_11 ct1 s1_5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS44 s0_12 cb1 s1_6 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS45 s0_13 ct1 s1_6 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS46 s0_14 cb1 s1_7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, even side, on when code1 is low
-XMS47 s0_15 ct1 s1_7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 1, odd side
-XMS48 s1_0 cb2 s2_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, even side, on when code2 is low
-XMS49 s1_1 ct2 s2_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, odd side
-XMS50 s1_2 cb2 s2_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, even side, on when code2 is low
-XMS51 s1_3 ct2 s2_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, odd side
-XMS52 s1_4 cb2 s2_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, even side, on when code2 is low
-XMS53 s1_5 ct2 s2_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, odd side
-XMS54 s1_6 cb2 s2_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, even side, on when code2 is low
-XMS55 s1_7 ct2 s2_3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 2, odd side
-XMS56 s2_0 cb3 s3_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 3, even side, on when code3 is low
-XMS57 s2_1 ct3 s3_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 3, odd side
-XMS58 s2_2 cb3 s3_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 3, even side, on when code3 is low
-XMS59 s2_3 ct3 s3_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 3, odd side
-XMS60 s3_0 cb4 out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 4, even side, on when code4 is low
-XMS61 s3_1 ct4 out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level 4, odd side
+* Each is 4 um wide. At 2 um the taps near vhi, which leave the least gate drive, took 91 ns
+* to settle within 0.1 mV after a step from code 0 to 31 at ss, and 4 um brings that to 42 ns.
+XMS0 vlo cb0 s0_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS1 t1 ct0 s0_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS2 t2 cb0 s0_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS3 t3 ct0 s0_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS4 t4 cb0 s0_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS5 t5 ct0 s0_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS6 t6 cb0 s0_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS7 t7 ct0 s0_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS8 t8 cb0 s0_4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS9 t9 ct0 s0_4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS10 t10 cb0 s0_5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS11 t11 ct0 s0_5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS12 t12 cb0 s0_6 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS13 t13 ct0 s0_6 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS14 t14 cb0 s0_7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS15 t15 ct0 s0_7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS16 t16 cb0 s0_8 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS17 t17 ct0 s0_8 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS18 t18 cb0 s0_9 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS19 t19 ct0 s0_9 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS20 t20 cb0 s0_10 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS21 t21 ct0 s0_10 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS22 t22 cb0 s0_11 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS23 t23 ct0 s0_11 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS24 t24 cb0 s0_12 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS25 t25 ct0 s0_12 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS26 t26 cb0 s0_13 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS27 t27 ct0 s0_13 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS28 t28 cb0 s0_14 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS29 t29 ct0 s0_14 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS30 t30 cb0 s0_15 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, even side, on when code0 is low
+XMS31 t31 ct0 s0_15 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 0, odd side
+XMS32 s0_0 cb1 s1_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS33 s0_1 ct1 s1_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS34 s0_2 cb1 s1_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS35 s0_3 ct1 s1_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS36 s0_4 cb1 s1_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS37 s0_5 ct1 s1_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS38 s0_6 cb1 s1_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS39 s0_7 ct1 s1_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS40 s0_8 cb1 s1_4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS41 s0_9 ct1 s1_4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS42 s0_10 cb1 s1_5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS43 s0_11 ct1 s1_5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS44 s0_12 cb1 s1_6 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS45 s0_13 ct1 s1_6 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS46 s0_14 cb1 s1_7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, even side, on when code1 is low
+XMS47 s0_15 ct1 s1_7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 1, odd side
+XMS48 s1_0 cb2 s2_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, even side, on when code2 is low
+XMS49 s1_1 ct2 s2_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, odd side
+XMS50 s1_2 cb2 s2_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, even side, on when code2 is low
+XMS51 s1_3 ct2 s2_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, odd side
+XMS52 s1_4 cb2 s2_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, even side, on when code2 is low
+XMS53 s1_5 ct2 s2_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, odd side
+XMS54 s1_6 cb2 s2_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, even side, on when code2 is low
+XMS55 s1_7 ct2 s2_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 2, odd side
+XMS56 s2_0 cb3 s3_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 3, even side, on when code3 is low
+XMS57 s2_1 ct3 s3_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 3, odd side
+XMS58 s2_2 cb3 s3_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 3, even side, on when code3 is low
+XMS59 s2_3 ct3 s3_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 3, odd side
+XMS60 s3_0 cb4 out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 4, even side, on when code4 is low
+XMS61 s3_1 ct4 out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ level 4, odd side
 
 * output filter
 * About 1 pF keeps the kT/C of the string and tree near 70 uV at 85 C, under the DAC's noise share.

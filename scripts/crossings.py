@@ -17,7 +17,7 @@ FIGURES = [
     ("loop", "phase_margin_deg", "phase_margin"),
     ("loop", "pm_reset_deg", "phase_margin_reset"),
     ("noise", "enc_fc", "noise"),
-    ("dac", "settle_4_ns", "dac_settle"),
+    ("dac", "settle_ns", "dac_settle"),
     ("dac", "dac_step_mv", None),
     ("dac", "baseline_error_mv", None),
     ("dac", "code31_error_lsb", None),

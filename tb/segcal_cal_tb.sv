@@ -24,6 +24,7 @@ module segcal_cal_tb;
   int failures = 0;
   int noise_seed = 1;
   int search_counts[1:MaxSearches];
+  int busy_restarts[2] = '{3, 2 * Decisions - 1};
 
   // Chain model
   // The offset is v(inp) - v(inn) at the latch referred to amp_out, so a
@@ -185,7 +186,7 @@ module segcal_cal_tb;
   end
 
   // Run one calibration and judge it
-  task automatic calibrate(input bit hold_start = 1'b0);
+  task automatic calibrate(input bit hold_start = 1'b0, input int restart_at = 0);
     int  cycles;
     int  loaded;
     real residue;
@@ -210,7 +211,12 @@ module segcal_cal_tb;
       @(negedge clk);
       #0.1;
       cycles++;
+
+      // Pulse start again while busy
+      if (restart_at != 0 && cycles == restart_at) start = 1'b1;
+      if (restart_at != 0 && cycles == restart_at + 1) start = 1'b0;
     end
+    if (restart_at != 0) start = 1'b0;
 
     // Check that the gated clock ran for the launch and every decision
     rises = gated_rises - rises;
@@ -343,6 +349,18 @@ module segcal_cal_tb;
     load_case(0, 3);
     case_name = {case_name, ", after a held start"};
     calibrate();
+
+    // Drop a start that rises while busy
+    // The first pulse falls in the first search and the second is taken at the
+    // edge where busy falls, if the searches agree at once. Neither may launch a search.
+    foreach (busy_restarts[i]) begin
+      load_case(0, 2);
+      case_name = {case_name, $sformatf(", start again at cycle %0d", busy_restarts[i])};
+      calibrate(1'b0, busy_restarts[i]);
+      repeat (2) @(negedge clk);
+      idle_check(IdleCycles);
+      if (busy === 1'b0) $display("a start at cycle %0d of the calibration was dropped", busy_restarts[i]);
+    end
 
     // Clear everything on reset during calibration
     load_case(0, 8);
