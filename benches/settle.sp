@@ -1,0 +1,113 @@
+Segcal amplifier settling after a large hit
+
+.param cdet=200f
+.param qin=120f
+.param qsmall=4f
+.param q=0
+.param tconn=1
+.param tend=511n
+
+* front end, loaded by the latch
+.include front_dc.inc
+
+* reset released at 20 ns
+Vrst rst_s 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+Rrst rst_s rst 1k
+
+* detector: pad capacitance and a 10 ns pulse that ends at 61 ns
+Cdet pad 0 {cdet}
+Idet pad 0 pwl(0 0 50n 0 51n {q/10n} 60n {q/10n} 61n 0)
+
+* array stand-in
+* 512 units of 2.2 fF, top plates on vcm and bottom plates held at vlo until tconn, when they
+* leave vlo and meet amp_out through a transmission gate
+Vcm vcm_s 0 0.85
+Rcm vcm_s vcm 50
+XARRAY vcm plates cap_cmim w=1.15u l=1.15u m=512
+Vpre pre_s 0 pwl(0 {vdd} {tconn-0.5n} {vdd} {tconn-0.3n} 0)
+Rpre pre_s pre 200
+Vcon con_s 0 pwl(0 0 {tconn} 0 {tconn+0.2n} {vdd})
+Rcon con_s con 200
+Vconb conb_s 0 pwl(0 {vdd} {tconn} {vdd} {tconn+0.2n} 0)
+Rconb conb_s conb 200
+XMPRE plates pre vlo 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMCONN plates con amp_out 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMCONP plates conb amp_out vdd sg13_lv_pmos w=8u l=0.13u ng=1
+
+.save v(amp_out) v(pad) v(xcsa.vgc) v(xcsa.fold1) v(plates)
+.control
+set tstep = 1n
+
+* drift without a pulse, then the two pulses
+* Each tran opens its own plot, so every difference is taken in its own plot and kept in
+* microvolts, where the five digits of a variable are enough.
+alterparam q = 0
+reset
+tran $tstep 511n
+meas tran d0_a find v(amp_out) at=111n
+meas tran d0_b find v(amp_out) at=511n
+let change = (d0_a - d0_b) * 1e6
+set drift = "$&change"
+set base = "$&d0_b"
+
+alterparam q = {qin}
+reset
+tran $tstep 511n
+meas tran e1_a find v(amp_out) at=111n
+meas tran e1_b find v(amp_out) at=511n
+meas tran top max v(amp_out) from=50n to=111n
+meas tran vgc_min min v(xcsa.vgc) from=50n to=111n
+let change = (e1_a - e1_b) * 1e6
+set settle_large = "$&change"
+let step = (e1_b - $base) * 1000
+set step = "$&step"
+let over = (top - e1_b) / (e1_b - $base) * 100
+set over = "$&over"
+set vgc_min = "$&vgc_min"
+
+alterparam q = {qsmall}
+reset
+tran $tstep 511n
+meas tran e2_a find v(amp_out) at=111n
+meas tran e2_b find v(amp_out) at=511n
+let change = (e2_a - e2_b) * 1e6
+set settle_small = "$&change"
+
+* array connected 20 ns after the pulse, without and with the pulse
+alterparam tconn = 81n
+alterparam q = 0
+reset
+tran $tstep 631n
+meas tran d3_a find v(amp_out) at=231n
+meas tran d3_b find v(amp_out) at=631n
+let change = (d3_a - d3_b) * 1e6
+set drift_array = "$&change"
+
+alterparam q = {qin}
+reset
+tran $tstep 631n
+meas tran e3_a find v(amp_out) at=231n
+meas tran e3_b find v(amp_out) at=631n
+meas tran dip min v(amp_out) from=81n to=231n
+meas tran vgc_min_array min v(xcsa.vgc) from=50n to=231n
+let change = (e3_a - e3_b) * 1e6
+set settle_array = "$&change"
+set dip = "$&dip"
+set vgc_min_array = "$&vgc_min_array"
+
+* errors against the value 400 ns later, less the drift without a pulse
+let err_large = abs($settle_large - $drift)
+let err_small = abs($settle_small - $drift)
+let err_array = abs($settle_array - $drift_array)
+echo settle_uv = $&err_large
+echo settle_4fc_uv = $&err_small
+echo settle_array_uv = $&err_array
+echo step_mv = $step
+echo overshoot_pct = $over
+echo vgc_min_v = $vgc_min
+echo vgc_min_array_v = $vgc_min_array
+echo array_dip_v = $dip
+echo drift_uv = $drift
+echo drift_array_uv = $drift_array
+.endc
+.end
