@@ -104,6 +104,33 @@ let gain_rst = db(mag_rst_1k)
 * reset loop gain at the first point of the sweep is the amplifier's own gain. The running
 * loop is not used, because Lhold shunts its feedback capacitor below about 100 Hz.
 let gain_open = db(mag_rst[0])
+
+* open-loop gain with amp_out at the level of a 120 fC hit
+* Vloop takes the step across the break, so the reset switch holds pad and amp_out at the high
+* level while the gate of XMIN1 stays at the reset level. The step is 120 fC on this corner's Cf.
+let cf_value = @c.xcsa.xcf.c1[capacitance]
+let level = 120e-15 / cf_value
+alter vloop dc = -level
+op
+let out_high = v(amp_out)
+set level_high = "$&out_high"
+alter @vloop[acmag] = 1
+alter @iloop[acmag] = 0
+ac lin 1 10 10
+set plot_vhigh = $curplot
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
+ac lin 1 10 10
+set plot_ihigh = $curplot
+let vx_high = {$plot_vhigh}.v(pad)
+let vy_high = {$plot_vhigh}.v(xcsa.loop_gate)
+let is_high = {$plot_ihigh}.i(vloop)
+let tv_high = -vx_high / vy_high
+let ti_high = (1 + is_high) / (-is_high)
+let t_high = (tv_high * ti_high - 1) / (tv_high + ti_high + 2)
+let gain_open_high = db(mag(t_high))
+set gain_high = "$&gain_open_high"
+setplot $plot_irst
 echo phase_margin_deg = $&pm
 echo pm_run_deg = $&pm_run
 echo pm_reset_deg = $&pm_rst
@@ -112,6 +139,8 @@ echo ugf_reset_mhz = $&ugf_rst
 echo loop_gain_run_db = $&gain_run
 echo loop_gain_reset_db = $&gain_rst
 echo open_loop_gain_db = $&gain_open
+echo open_loop_gain_high_db = $gain_high
+echo open_loop_gain_level_v = $level_high
 echo dc_shift_uv = $shift_uv
 .endc
 .end

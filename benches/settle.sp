@@ -5,7 +5,6 @@ Segcal amplifier settling after a large hit
 .param qsmall=4f
 .param q=0
 .param tconn=1
-.param tend=511n
 
 * front end, loaded by the latch
 .include front_dc.inc
