@@ -14,9 +14,9 @@ XMP1 vbnc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * devices under the cascodes keep that drop whatever the corner does to the thresholds.
 * XMC1 takes its gate from the boost amplifier below, which holds fold1 at the drop of XRBN.
 XMBNC vbnc vbnc rbn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMC2
-XRBN rbn vss vss rppd w=0.5u l=61.5u b=0 $ 32 kOhm, folding nodes near 0.19 V
+XRBN rbn vss vss rppd w=0.5u l=69.2u b=0 $ 32 kOhm, folding nodes near 0.19 V
 XMBPC vbpc vbpc rbp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMP10
-XRBP vdd rbp vss rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.2 V across XMP7 and XMP8
+XRBP vdd rbp vss rppd w=0.5u l=69.3u b=0 $ 40 kOhm, 0.2 V across XMP7 and XMP8
 
 * input pair
 XMTAIL tail vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ five units, about 27 uA
@@ -24,14 +24,14 @@ XMIN1 fold1 in tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43
 XMIN2 fold2 vref tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matches XMIN1
 
 * folded cascode
-XMS1 fold1 ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four units, about 19 uA, long for low gm
-XMS2 fold2 ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMS1
-XMC1 out vgc fold1 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little
-XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMC1, small drain and gate on the mirror path
-XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ out reaches 0.72 V at ss before it leaves saturation
-XMP10 out vbpc pc1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMP9
-XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ density of 4/1 um with a quarter of the gate, mirror pole well above the 68 MHz crossing
-XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMP7
+XMS1 fold1 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six units, about 28 uA, long for low gm
+XMS2 fold2 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ matches XMS1
+XMC1 out vgc fold1 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little
+XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches XMC1, small drain and gate on the mirror path
+XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ out reaches 0.72 V at ss before it leaves saturation
+XMP10 out vbpc pc1 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches XMP9
+XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ density of 4/1 um with a quarter of the gate, mirror pole well above the 68 MHz crossing
+XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XMP7
 
 * gain boost of XMC1
 * Without XCG the gate of XMC1 follows fold1 through its own Cgs above the booster's bandwidth,
