@@ -9,13 +9,12 @@ Segcal latch: carries of the trim banks, driven through the follower pair
 * The searches run at the follower inputs; a carry in unit steps is the same
 * there as at the latch input.
 
-Vdd vdd 0 {vdd}
-Ibp vdd ibias_p 5u
-Ibn vdd ibias_n 5u
+.include setup.inc
+Xbias_p vdd ibias_p bench_bias
+Xbias_n vdd ibias_n bench_bias
 
-* clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
-Vclk clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-Rcs clks search_clk 100
+* clock of the searches, 100 MHz, rising edges at 5 ns and every 10 ns after, and each copy's own below
+Xclock_search search_clk bench_clock first=5n
 
 * search reset and start
 * The start pulse covers the falling edge at 10 ns, where the searches launch.
@@ -23,37 +22,33 @@ Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 Vstart search_start 0 pwl(0 0 6n 0 6.05n {vdd} 16n {vdd} 16.05n 0)
 
 * sense the clock, reset, start and both hit lines at half supply
+.include bridges.inc
 acarry_sense [search_clk search_rst_n search_start hit_p hit_n]
 + [carry_d_clk carry_d_rst_n carry_d_start carry_d_hit_p carry_d_hit_n]
-+ carry_sense
-.model carry_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
++ bridge_sense
 
-* Run the searches of both copies in one Icarus instance (31 output lines)
+* run the searches of both copies in one Icarus instance (31 output lines)
 acarry_logic [carry_d_clk carry_d_rst_n carry_d_start carry_d_hit_p carry_d_hit_n]
 + [trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5
 + lp_d0 lp_d1 lp_d2 lp_d3 lp_d4 lp_d5 lp_d6 lp_d7 lp_d8 lp_d9 lp_d10 lp_d11
 + ln_d0 ln_d1 ln_d2 ln_d3 ln_d4 ln_d5 ln_d6 ln_d7 ln_d8 ln_d9 ln_d10 ln_d11 busy_d]
 + carry_logic
-.model carry_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/carry_cosim.vvp"] delay=50p
 
 * trim code onto the latch's own trim drivers
-* trim code onto the latch's own trim drivers, through the logic's 500 Ohm
 acarry_trim [trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5]
-+ [trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5] carry_trim
-.model carry_trim dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-Rt0 trim_s0 trim0 500
-Rt1 trim_s1 trim1 500
-Rt2 trim_s2 trim2 500
-Rt3 trim_s3 trim3 500
-Rt4 trim_s4 trim4 500
-Rt5 trim_s5 trim5 500
++ [trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5] bridge_drive
+Rt0 trim_s0 trim0 {rlogic}
+Rt1 trim_s1 trim1 {rlogic}
+Rt2 trim_s2 trim2 {rlogic}
+Rt3 trim_s3 trim3 {rlogic}
+Rt4 trim_s4 trim4 {rlogic}
+Rt5 trim_s5 trim5 {rlogic}
 
 * levels as 0 or 1 for the bench's own sources
 acarry_level [lp_d0 lp_d1 lp_d2 lp_d3 lp_d4 lp_d5 lp_d6 lp_d7 lp_d8 lp_d9 lp_d10 lp_d11
 + ln_d0 ln_d1 ln_d2 ln_d3 ln_d4 ln_d5 ln_d6 ln_d7 ln_d8 ln_d9 ln_d10 ln_d11 busy_d]
 + [lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11
-+ ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 busy] carry_level
-.model carry_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
++ ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 busy] bridge_level
 
 * levels in codes, two's complement
 Blevel_p level_p 0 v=v(lp0)+2*v(lp1)+4*v(lp2)+8*v(lp3)+16*v(lp4)+32*v(lp5)+64*v(lp6)+128*v(lp7)
@@ -71,7 +66,7 @@ Rnp snp dacp 1k
 XSFp ampp dacp inpp innp ibias_p vdd 0 segcal_follower
 XCWPp inpp 0 cparasitic c=8f
 XCWNp innp 0 cparasitic c=8f
-Rcp clks clkp 500
+Xclock_p clkp bench_clock first=5n
 Xp inpp innp clkp trim0 trim1 trim2 trim3 trim4 trim5 0 0 0 0 0 0 hit_p vdd 0 segcal_latch
 Chp hit_p 0 5f
 * copy n: the code on the n bank
@@ -82,7 +77,7 @@ Rnn snn dacn 1k
 XSFn ampn dacn inpn innn ibias_n vdd 0 segcal_follower
 XCWPn inpn 0 cparasitic c=8f
 XCWNn innn 0 cparasitic c=8f
-Rcn clks clkn 500
+Xclock_n clkn bench_clock first=5n
 Xn inpn innn clkn 0 0 0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 hit_n vdd 0 segcal_latch
 Chn hit_n 0 5f
 

@@ -18,26 +18,33 @@ Segcal channel from detector pulse to hit flag
 .param tpulse={tedge+995n}
 .param tstop={tpulse+125n}
 
+* supply, references, biases and clock, ramped from zero
+.include setup.inc
 .param ramp=1
 .param vlo_shift=0
 .param cal=1
 .param thr_code=4
 .param trstn=30n
 .param tstart=137n
-
-* supply, references and clock, ramped from zero
-.include supply.inc
-Vref vref_s 0 pwl(0 0 20n 0.35)
-Rref vref_s vref 1k
+Xvref vref bench_vref
+Xbias_csa vdd ibias_csa bench_bias
+Xbias_sf vdd ibias_sf bench_bias
+Xclock clk bench_clock
 
 * amplifier reset, held through calibration and released at trel
 Vrst rst_s 0 pwl(0 0 20n {vdd} {trel} {vdd} {trel+100p} 0)
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * calibration logic, started once the front end has settled
 * The 1 pF and 0.4 pF loads of the front end take about 70 ns to charge at power-up.
-.include cal_lines.inc
+.include bridges.inc
 .include cal_cosim.inc
+Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
++ cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
++ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5
++ code0 code1 code2 code3 code4 calibration_lines
 
 * constants for the control section, which sees no parameters
 Vk_check k_check 0 {trel-tsettle}

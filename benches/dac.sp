@@ -1,11 +1,7 @@
 Segcal threshold DAC step and settling
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vlo vlo_s 0 0.35
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 0.39
-Rhi vhi_s vhi 50
+* supply and references
+.include setup.inc
 
 * code lines
 * Codes 0, 31, 0, 1 and 4, 200 ns apiece, each line through the logic's output resistance.
@@ -14,17 +10,17 @@ Vc1 c1s 0 pwl(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0)
 Vc2 c2s 0 pwl(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0 800n 0 800.05n {vdd})
 Vc3 c3s 0 pwl(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0)
 Vc4 c4s 0 pwl(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0)
-Rc0 c0s c0 1k
-Rc1 c1s c1 1k
-Rc2 c2s c2 1k
-Rc3 c3s c3 1k
-Rc4 c4s c4 1k
+Rc0 c0s c0 {rlogic}
+Rc1 c1s c1 {rlogic}
+Rc2 c2s c2 {rlogic}
+Rc3 c3s c3 {rlogic}
+Rc4 c4s c4 {rlogic}
 
 * device under test, loaded by the follower
 XDAC c0 c1 c2 c3 c4 vlo vhi dac_out vdd 0 segcal_dac
 Vin in_s 0 0.35
 Rin in_s inp 1k
-Ib vdd ib 5u
+Xbias vdd ib bench_bias
 XSF inp dac_out sfp sfn ib vdd 0 segcal_follower
 
 .tran 0.2n 1000n

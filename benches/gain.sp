@@ -11,7 +11,7 @@ Segcal amplifier charge gain
 
 * reset held from the start, released at trel
 Vrst rst_s 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector: pad capacitance and a 10 ns pulse drawn from the pad
 Cdet pad 0 {cdet}

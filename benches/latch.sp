@@ -3,20 +3,20 @@ Segcal latch: offset, trim step and decision time at its input, driven through t
 .param lsb=40u
 
 * supply; copy a has its own ammeter for the latch's power
-Vdd vdd 0 {vdd}
+.include setup.inc
 Via vdd vdda 0
-Iba vdd ibias_a 5u
-Ibb vdd ibias_b 5u
-Ibc vdd ibias_c 5u
+Xbias_a vdd ibias_a bench_bias
+Xbias_b vdd ibias_b bench_bias
+Xbias_c vdd ibias_c bench_bias
 
-* clock, 100 MHz, rising edges at 5 ns and every 10 ns after, through the clock tree's 500 Ohm
-Vclk clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-Rcs clks search_clk 100
+* clock of the searches, 100 MHz, rising edges at 5 ns and every 10 ns after, and each copy's own below
+Xclock_search search_clk bench_clock first=5n
 
 * search reset and start
 * The start pulse covers the falling edge at 10 ns, where the searches launch.
 Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 Vstart search_start 0 pwl(0 0 6n 0 6.05n {vdd} 16n {vdd} 16.05n 0)
+.include bridges.inc
 .include search.inc
 
 * Three copies, each fed the difference its search asks for about the reset level,
@@ -32,7 +32,7 @@ Rna sna daca 1k
 XSFa ampa daca inpa inna ibias_a vdd 0 segcal_follower
 XCWPa inpa 0 cparasitic c=8f
 XCWNa inna 0 cparasitic c=8f
-Rca clks clka 500
+Xclock_a clka bench_clock first=5n
 Xa inpa inna clka offa offa offa offa offa offa offa offa offa offa offa offa hit_a vdda 0 segcal_latch
 Cha hit_a 0 5f
 * copy b: one unit on p
@@ -43,7 +43,7 @@ Rnb snb dacb 1k
 XSFb ampb dacb inpb innb ibias_b vdd 0 segcal_follower
 XCWPb inpb 0 cparasitic c=8f
 XCWNb innb 0 cparasitic c=8f
-Rcb clks clkb 500
+Xclock_b clkb bench_clock first=5n
 Xb inpb innb clkb onb offb offb offb offb offb offb offb offb offb offb offb hit_b vdd 0 segcal_latch
 Chb hit_b 0 5f
 * copy c: one unit on n
@@ -54,24 +54,23 @@ Rnc snc dacc 1k
 XSFc ampc dacc inpc innc ibias_c vdd 0 segcal_follower
 XCWPc inpc 0 cparasitic c=8f
 XCWNc innc 0 cparasitic c=8f
-Rcc clks clkc 500
+Xclock_c clkc bench_clock first=5n
 Xc inpc innc clkc offc offc offc offc offc offc onc offc offc offc offc offc hit_c vdd 0 segcal_latch
 Chc hit_c 0 5f
 
-* trim lines of each copy through the logic's 500 Ohm
-Vtrim_on trim_on 0 {vdd}
-Roffa 0 offa 500
-Roffb 0 offb 500
-Ronb trim_on onb 500
-Roffc 0 offc 500
-Ronc trim_on onc 500
+* trim lines of each copy
+Xoffa offa logic_level
+Xoffb offb logic_level
+Xonb onb logic_level level={vdd}
+Xoffc offc logic_level
+Xonc onc logic_level level={vdd}
 
 * follower pair alone at a fixed 4 mV, for its gain at the operating point
 Vpg spg 0 0.352
 Vng sng 0 0.348
 Rpg spg ampg 1k
 Rng sng dacg 1k
-Ibg vdd ibias_g 5u
+Xbias_g vdd ibias_g bench_bias
 XSFg ampg dacg inpg inng ibias_g vdd 0 segcal_follower
 XCWPg inpg 0 cparasitic c=8f
 XCWNg inng 0 cparasitic c=8f

@@ -5,47 +5,36 @@ Segcal hit latency at the worst clock phase, banks empty
 .param phases=0
 .param toff=0
 
-* supply and references from their operating point
-Vsup vdd_s 0 {vdd}
-Rsup vdd_s vdd 0.5
-Vref vref_s 0 0.35
-Rref vref_s vref 1k
-Vlo vlo_s 0 0.35
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 0.39
-Rhi vhi_s vhi 50
-Ibcsa vdd ibias_csa 5u
-Ibsf vdd ibias_sf 5u
+* supply, references, biases and clock from the operating point
+.include setup.inc
+Xvref vref bench_vref
+Xbias_csa vdd ibias_csa bench_bias
+Xbias_sf vdd ibias_sf bench_bias
+Xclock clk bench_clock
 
-* clock, 100 MHz, rising edges at 25 ns and every 10 ns after
-Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
-Rclk clk_s clk 200
-
-* threshold code 4 and empty banks, each line through the logic's 500 Ohm
-Vhigh high 0 {vdd}
-Vlow low 0 0
-Rc0 low code0 500
-Rc1 low code1 500
-Rc2 high code2 500
-Rc3 low code3 500
-Rc4 low code4 500
-Rtp0 low trimp0 500
-Rtp1 low trimp1 500
-Rtp2 low trimp2 500
-Rtp3 low trimp3 500
-Rtp4 low trimp4 500
-Rtp5 low trimp5 500
-Rtn0 low trimn0 500
-Rtn1 low trimn1 500
-Rtn2 low trimn2 500
-Rtn3 low trimn3 500
-Rtn4 low trimn4 500
-Rtn5 low trimn5 500
+* threshold code 4 and empty banks
+Xcode0 code0 logic_level
+Xcode1 code1 logic_level
+Xcode2 code2 logic_level level={vdd}
+Xcode3 code3 logic_level
+Xcode4 code4 logic_level
+Xtrimp0 trimp0 logic_level
+Xtrimp1 trimp1 logic_level
+Xtrimp2 trimp2 logic_level
+Xtrimp3 trimp3 logic_level
+Xtrimp4 trimp4 logic_level
+Xtrimp5 trimp5 logic_level
+Xtrimn0 trimn0 logic_level
+Xtrimn1 trimn1 logic_level
+Xtrimn2 trimn2 logic_level
+Xtrimn3 trimn3 logic_level
+Xtrimn4 trimn4 logic_level
+Xtrimn5 trimn5 logic_level
 
 * amplifier reset; the trials move it
 * The 100 fF gives the line 0.1 ns edges when its source steps.
 Vrst rst_s 0 {vdd}
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 Crst rst 0 100f
 
 * detector: pad capacitance and 10 ns pulses drawn from the pad while the trials set win

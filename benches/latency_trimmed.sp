@@ -5,31 +5,40 @@ Segcal hit latency at the worst clock phase, with the bank that calibration leav
 .param phases=0
 .param vlo_shift=0
 
+* bench setup
+.include setup.inc
+
 * timeline
 * The bench starts from its operating point and calibrates from 25 ns, which two
 * searches end by about 170 ns. The first release waits tsettle for the DAC after
 * busy falls, at toff + 50 ns.
 .param toff=230n
 .param tsettle=85n
-.param ramp=0
 .param cal=1
 .param thr_code=4
 .param trstn=10n
 .param tstart=25n
 
-* supply, references and clock from the operating point, vlo moved by vlo_shift
-.include supply.inc
-Vref vref_s 0 0.35
-Rref vref_s vref 1k
+* supply, references, biases and clock from the operating point, vlo moved by vlo_shift
+Xvref vref bench_vref
+Xbias_csa vdd ibias_csa bench_bias
+Xbias_sf vdd ibias_sf bench_bias
+Xclock clk bench_clock
 
 * calibration logic
-.include cal_lines.inc
+.include bridges.inc
 .include cal_cosim.inc
+Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
++ cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
++ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5
++ code0 code1 code2 code3 code4 calibration_lines
 
 * amplifier reset, held through calibration; the trials move it
 * The 100 fF gives the line 0.1 ns edges when its source steps.
 Vrst rst_s 0 {vdd}
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 Crst rst 0 100f
 
 * detector: pad capacitance and 10 ns pulses drawn from the pad while the trials set win

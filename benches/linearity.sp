@@ -8,7 +8,7 @@ Segcal amplifier linearity from 4 to 120 fC
 
 * reset released 50 ns into each 200 ns slot and raised again at 160 ns
 Vrst rst_s 0 pulse({vdd} 0 50n 200p 200p 110n 200n)
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector: pad capacitance and one 10 ns pulse a slot, 100 ns into it
 Cdet pad 0 {cdet}

@@ -7,7 +7,7 @@ Segcal amplifier loop gain
 
 * reset low for the running loop, raised to vdd below for the reset loop
 Vrst rst_s 0 0
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector pad, and the inductor that holds the DC point with rst low
 Cdet pad 0 {cdet}
@@ -33,7 +33,7 @@ set plot_intact = $curplot
 shell cp cells.spice loop_cells.spice
 shell sed -i -e "/^.subckt segcal_csa /,/^.ends/s/^XMIN1 fold1 in /XMIN1 fold1 loop_gate /" loop_cells.spice
 shell cp run.sp loop_run.sp
-shell sed -i -e "s/^.include cells.spice/.include loop_cells.spice/" -e "s/^Vloop loop_gate /Vloop xcsa.loop_gate /" -e "/^.control/,/^.endc/d" loop_run.sp
+shell sed -i -e "s/^.include cells.spice/.include loop_cells.spice/" -e "s/^Vloop loop_gate /Vloop xfront.xcsa.loop_gate /" -e "/^.control/,/^.endc/d" loop_run.sp
 source loop_run.sp
 
 * check that the copy holds the same DC point
@@ -68,10 +68,10 @@ set plot_irst = $curplot
 * Tian's combination (Striving for small-signal stability, IEEE Circuits and Devices, 2001)
 * of the voltage ratio tv and the current ratio ti, exact for a bilateral break.
 let vx_run = {$plot_vrun}.v(pad)
-let vy_run = {$plot_vrun}.v(xcsa.loop_gate)
+let vy_run = {$plot_vrun}.v(xfront.xcsa.loop_gate)
 let is_run = {$plot_irun}.i(vloop)
 let vx_rst = {$plot_vrst}.v(pad)
-let vy_rst = {$plot_vrst}.v(xcsa.loop_gate)
+let vy_rst = {$plot_vrst}.v(xfront.xcsa.loop_gate)
 let is_rst = {$plot_irst}.i(vloop)
 let tv_run = -vx_run / vy_run
 let ti_run = (1 + is_run) / (-is_run)

@@ -3,26 +3,20 @@ Segcal latch decision memory at a fixed input just past the trip
 .param vin=0
 
 * supply and references, steady from the operating point on
-Vdd vdd 0 {vdd}
-Vlo vlo_s 0 0.35
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 0.39
-Rhi vhi_s vhi 50
-Ib vdd ibias 5u
+.include setup.inc
+Xbias vdd ibias bench_bias
 
 * amplifier held in reset, so that its output follows vref, vin from the threshold
-Vref vref_s 0 {0.35+vin}
-Rref vref_s vref 1k
+Xvref vref bench_vref level={0.35+vin}
 Vrst rst_s 0 {vdd}
-Rrst rst_s rst 1k
-Ibcsa vdd ibias_csa 5u
+Rrst rst_s rst {rcontrol}
+Xbias_csa vdd ibias_csa bench_bias
 Cdet pad 0 200f
 XCSA pad amp_out vref rst ibias_csa vdd 0 segcal_csa
 XCWA amp_out 0 cparasitic c=10f
 
 * clock, 100 MHz, low at the operating point, rising edges at 5 ns and every 10 ns after
-Vclk clk_s 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-Rclk clk_s clk 200
+Xclock clk bench_clock first=5n
 
 * follower pair and latch with empty banks, the DAC at code 0
 Vzero zero 0 0

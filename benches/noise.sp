@@ -7,7 +7,7 @@ Segcal noise at the latch input
 
 * reset low
 Vrst rst_s 0 0
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector pad, its test current, and the inductor that holds the DC point
 Cdet pad 0 {cdet}

@@ -3,57 +3,53 @@ Segcal channel power at 100 MHz with the logic idle
 .param cdet=200f
 
 * supply ramp from zero, one ammeter a block
-Vsup vdd_s 0 pwl(0 0 20n {vdd})
-Rsup vdd_s vdd 0.5
+.include setup.inc
+.param ramp=1
 Vicsa vdd vdd_csa 0
 Vidac vdd vdd_dac 0
 Visf vdd vdd_sf 0
 Vilatch vdd vdd_latch 0
 
-* bench references and biases, each from its own source
+* bench references and biases, the biases from their own source
 Vbias vbias_s 0 pwl(0 0 20n {vdd})
-Ibcsa vbias_s ibias_csa 5u
-Ibsf vbias_s ibias_sf 5u
-Vref vref_s 0 pwl(0 0 20n 0.35)
-Rref vref_s vref 1k
-Vlo vlo_s 0 pwl(0 0 20n 0.35)
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 pwl(0 0 20n 0.39)
-Rhi vhi_s vhi 50
+Xbias_csa vbias_s ibias_csa bench_bias ramped=0
+Xbias_sf vbias_s ibias_sf bench_bias ramped=0
+Xvref vref bench_vref
 
-* clock, 100 MHz, first rising edge at 25 ns
-Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
-Rclk clk_s clk 200
+* clock
+Xclock clk bench_clock
 
 * amplifier reset through calibration, released at 352 ns
 Vrst rst_s 0 pwl(0 0 20n {vdd} 352n {vdd} 352.1n 0)
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * calibration logic, threshold code 4
 .param cal=1
 .param thr_code=4
 .param trstn=30n
 .param tstart=137n
-.include cal_lines.inc
+.include bridges.inc
 .include cal_cosim.inc
+Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
++ cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
++ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5
++ code0 code1 code2 code3 code4 calibration_lines
 
 * detector pad, no charge
 Cdet pad 0 {cdet}
 
-* the four blocks, wired as in the channel, each on its own ammeter
-XCSA pad amp_out vref rst ibias_csa vdd_csa 0 segcal_csa
-XDAC code0 code1 code2 code3 code4 vlo vhi dac_out vdd_dac 0 segcal_dac
-XSF amp_out dac_out sfp sfn ibias_sf vdd_sf 0 segcal_follower
+* the channel's blocks, each on its own ammeter
+XFRONT pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4
++ amp_out dac_out sfp sfn vdd_csa vdd_dac vdd_sf 0 segcal_front
+.include ../cells/segcal_front.spice
 XLATCH sfp sfn clk trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd_latch 0 segcal_latch
-XCW1 amp_out 0 cparasitic c=10f
-XCW2 dac_out 0 cparasitic c=10f
-XCW3 sfp 0 cparasitic c=8f
-XCW4 sfn 0 cparasitic c=8f
 Chit hit 0 5f
 
 * 1 us window from 400 ns, after calibration and release
 .tran 0.1n 1400n
-.save v(vdd) v(vdd_s) v(vbias_s) v(vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(Vref) i(Vlo) i(Vhi)
+.save v(vdd) v(vdd_s) v(vbias_s) v(xvref.vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(v.xvref.vref) i(Vlo) i(Vhi)
 
 
 .control
@@ -63,7 +59,7 @@ let w_dac = v(vdd) * i(Vidac)
 let w_sf = v(vdd) * i(Visf)
 let w_latch = v(vdd) * i(Vilatch)
 let w_sup = -v(vdd_s) * i(Vsup)
-let w_refs = -v(vbias_s) * i(Vbias) - v(vref_s) * i(Vref) - v(vlo_s) * i(Vlo) - v(vhi_s) * i(Vhi)
+let w_refs = -v(vbias_s) * i(Vbias) - v(xvref.vref_s) * i(v.xvref.vref) - v(vlo_s) * i(Vlo) - v(vhi_s) * i(Vhi)
 meas tran p_csa avg w_csa from=400n to=1400n
 meas tran p_dac avg w_dac from=400n to=1400n
 meas tran p_sf avg w_sf from=400n to=1400n

@@ -3,23 +3,16 @@ Segcal trim range referred to the amplifier output
 .param zero_lsb=50u
 .param range_lsb=0.25m
 
-* supply and references from their operating point
-Vsup vdd_s 0 {vdd}
-Rsup vdd_s vdd 0.5
-Vlo vlo_s 0 0.35
-Rlo vlo_s vlo 50
-Vhi vhi_s 0 0.39
-Rhi vhi_s vhi 50
-
-* clock, 100 MHz, first rising edge at 25 ns
-Vclk clk_s 0 pulse(0 {vdd} 25n 50p 50p 4.95n 10n)
-Rclk clk_s clk 200
-Rcs clk search_clk 100
+* supply, references and clock from the operating point
+.include setup.inc
+Xclock clk bench_clock
+Xclock_search search_clk bench_clock
 
 * search reset and start
 * The start pulse covers the falling edge at 30 ns, where the searches launch.
 Vrstn search_rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 Vstart search_start 0 pwl(0 0 26n 0 26.05n {vdd} 36n {vdd} 36.05n 0)
+.include bridges.inc
 .include search.inc
 
 * vref of each channel from its search code, through 1 kOhm
@@ -28,13 +21,13 @@ Vstart search_start 0 pwl(0 0 26n 0 26.05n {vdd} 36n {vdd} 36.05n 0)
 Bref_a ref_s_a 0 v=0.35+{zero_lsb}*v(level_a)
 Bref_b ref_s_b 0 v=0.35+{range_lsb}*(v(level_b)+128)
 Bref_c ref_s_c 0 v=0.35+{range_lsb}*(v(level_c)-128)
-Rref_a ref_s_a vref_a 1k
-Rref_b ref_s_b vref_b 1k
-Rref_c ref_s_c vref_c 1k
+Rref_a ref_s_a vref_a {rvref}
+Rref_b ref_s_b vref_b {rvref}
+Rref_c ref_s_c vref_c {rvref}
 
 * amplifiers held in reset, so that each output follows its vref as in calibration
 Vrst rst_s 0 {vdd}
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 XCSA_a pad_a amp_a vref_a rst ibias_csa_a vdd 0 segcal_csa
 XCSA_b pad_b amp_b vref_b rst ibias_csa_b vdd 0 segcal_csa
 XCSA_c pad_c amp_c vref_c rst ibias_csa_c vdd 0 segcal_csa
@@ -47,8 +40,7 @@ XCWA_c amp_c 0 cparasitic c=10f
 
 * trim lines: empty, trim_p full, trim_n full
 Vzero zero 0 0
-Vone one_s 0 {vdd}
-Rone one_s one 500
+Xone one logic_level level={vdd}
 
 * threshold DAC at code 0, shared by the three follower pairs, whose gates are all its load
 XDAC zero zero zero zero zero vlo vhi dac_out vdd 0 segcal_dac
@@ -71,12 +63,12 @@ XCWN_c sfn_c 0 cparasitic c=8f
 Chit_c hit_c 0 5f
 
 * each amplifier and follower pair on its own 5 uA
-Ib_a vdd ibias_a 5u
-Ib_b vdd ibias_b 5u
-Ib_c vdd ibias_c 5u
-Ibcsa_a vdd ibias_csa_a 5u
-Ibcsa_b vdd ibias_csa_b 5u
-Ibcsa_c vdd ibias_csa_c 5u
+Xbias_a vdd ibias_a bench_bias
+Xbias_b vdd ibias_b bench_bias
+Xbias_c vdd ibias_c bench_bias
+Xbias_csa_a vdd ibias_csa_a bench_bias
+Xbias_csa_b vdd ibias_csa_b bench_bias
+Xbias_csa_c vdd ibias_csa_c bench_bias
 
 * constants for the control section, which sees no parameters
 Vk_zero k_zero 0 {zero_lsb}

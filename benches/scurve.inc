@@ -2,7 +2,7 @@
 
 .include cal_bridges.inc
 
-* Run the logic and the sequencer in one Icarus instance
+* run the logic and the sequencer in one Icarus instance
 ascurve_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 cal_d_thr2 cal_d_thr3 cal_d_thr4]
 + [cal_d_trimp0 cal_d_trimp1 cal_d_trimp2 cal_d_trimp3 cal_d_trimp4 cal_d_trimp5
 + cal_d_trimn0 cal_d_trimn1 cal_d_trimn2 cal_d_trimn3 cal_d_trimn4 cal_d_trimn5
@@ -10,18 +10,14 @@ ascurve_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1
 + seq_d_released seq_d_window charge_d0 charge_d1 charge_d2 charge_d3 charge_d4 charge_d5 charge_d6
 + seq_d_sign seq_d_done]
 + scurve_logic
-.model scurve_logic d_cosim simulation="ivlng" sim_args=["./scurve_cosim.vvp"] delay=50p
 
-* Drive the amplifier reset with the 100 ps edges of the channel bench
+* drive the amplifier reset with the 100 ps edges of the channel bench
 * The line is inverted, so the amplifier is in reset at the operating point.
-ascurve_reset [seq_d_released] [seq_rst] scurve_reset
-.model scurve_reset dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=100p t_fall=100p
-Rrst seq_rst rst 1k
+ascurve_reset [seq_d_released] [seq_rst] bridge_reset
+Rrst seq_rst rst {rcontrol}
 
-* Give the pulse window its 1 ns edges, and the code, sign and done as 0 or 1
-ascurve_window [seq_d_window] [window] scurve_window
-.model scurve_window dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+* give the pulse window its 1 ns edges, and the code, sign and done as 0 or 1
+ascurve_window [seq_d_window] [window] bridge_window
 ascurve_code [charge_d0 charge_d1 charge_d2 charge_d3 charge_d4 charge_d5 charge_d6 seq_d_sign seq_d_done]
 + [charge0 charge1 charge2 charge3 charge4 charge5 charge6 seq_sign seq_done]
-+ scurve_level
-.model scurve_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
++ bridge_level

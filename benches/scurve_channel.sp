@@ -3,6 +3,7 @@ Segcal model: channel threshold by charge bisection
 .include signoff_header.spice
 .include signoff_netlist.spice
 .include scurve_timing.inc
+.include setup.inc
 .param cdet=200f
 .param ramp=0
 .param vlo_shift=0
@@ -11,14 +12,21 @@ Segcal model: channel threshold by charge bisection
 .param trstn=10n
 .param tstart=25n
 
-* supply, references and clock from the operating point
-.include supply.inc
-Vref vref_s 0 0.35
-Rref vref_s vref 1k
+* supply, references, biases and clock from the operating point
+Xvref vref bench_vref
+Xbias_csa vdd ibias_csa bench_bias
+Xbias_sf vdd ibias_sf bench_bias
+Xclock clk bench_clock
 
 * calibration logic and the bisection sequencer, which drives rst, the pulse and its charge
-.include cal_lines.inc
+.include bridges.inc
 .include scurve.inc
+Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
++ cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
++ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5
++ code0 code1 code2 code3 code4 calibration_lines
 
 * detector: pad capacitance and a 10 ns pulse of the trial charge drawn from the pad, through an ammeter
 Cdet pad 0 {cdet}

@@ -1,5 +1,6 @@
 Segcal trimmed offset at the amplifier output
 
+.include setup.inc
 .param cdet=200f
 .param cal=1
 .param untrimmed=0
@@ -23,9 +24,18 @@ Segcal trimmed offset at the amplifier output
 .param tfine={tstart+90n}
 .param tstop={tstart+480n}
 
-.include supply.inc
-.include cal_lines.inc
+* supply, references, biases, clock and logic lines
+Xbias_csa vdd ibias_csa bench_bias
+Xbias_sf vdd ibias_sf bench_bias
+Xclock clk bench_clock
+.include bridges.inc
 .include trim_cosim.inc
+Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
++ cal_trimp0 cal_trimp1 cal_trimp2 cal_trimp3 cal_trimp4 cal_trimp5
++ cal_trimn0 cal_trimn1 cal_trimn2 cal_trimn3 cal_trimn4 cal_trimn5
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5
++ code0 code1 code2 code3 code4 calibration_lines
 
 * search start, coarse, and fine without calibration
 Vsearch search_start 0 pwl(0 0 26n 0 26.05n {untrimmed*vdd} 36n {untrimmed*vdd} 36.05n 0
@@ -37,7 +47,7 @@ Vscale scale 0 pwl(0 {coarse_lsb} {tstart} {coarse_lsb} {tstart+50p} {fine_lsb})
 * The code counts only while the search runs, so calibration sees 0.35 V.
 Bref vref_s 0 v=0.35 + v(scale)*v(search_busy)
 + *(v(search0)+2*v(search1)+4*v(search2)+8*v(search3)+16*v(search4)+32*v(search5)+64*v(search6)+128*v(search7)-128)
-Rref vref_s vref 1k
+Rref vref_s vref {rvref}
 
 * constants for the control section, which sees no parameters
 Vk_fine k_fine 0 {fine_lsb}
@@ -47,7 +57,7 @@ Vk_untrimmed k_untrimmed 0 {untrimmed}
 
 * amplifier held in reset throughout
 Vrst rst_s 0 {vdd}
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector pad, with a hit during calibration only when qcal is set
 Cdet pad 0 {cdet}

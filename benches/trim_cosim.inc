@@ -2,11 +2,10 @@
 
 .include cal_bridges.inc
 
-* Sense the search's start and pace at half supply
-atrim_sense [search_start search_slow] [search_d_start search_d_slow] trim_sense
-.model trim_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+* sense the search's start and pace at half supply
+atrim_sense [search_start search_slow] [search_d_start search_d_slow] bridge_sense
 
-* Run the logic and the search in one Icarus instance
+* run the logic and the search in one Icarus instance
 atrim_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 cal_d_thr2 cal_d_thr3 cal_d_thr4
 + search_d_start search_d_slow]
 + [cal_d_trimp0 cal_d_trimp1 cal_d_trimp2 cal_d_trimp3 cal_d_trimp4 cal_d_trimp5
@@ -14,10 +13,8 @@ atrim_logic [cal_d_clk cal_d_rst_n cal_d_start cal_d_hit cal_d_thr0 cal_d_thr1 c
 + cal_d_code0 cal_d_code1 cal_d_code2 cal_d_code3 cal_d_code4 cal_d_busy
 + search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]
 + trim_logic
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_cosim.vvp"] delay=50p
 
-* Give the search code as 0 or 1 for the bench's own level source
+* give the search code as 0 or 1 for the bench's own level source
 atrim_code [search_d0 search_d1 search_d2 search_d3 search_d4 search_d5 search_d6 search_d7 search_d_busy search_d_done]
 + [search0 search1 search2 search3 search4 search5 search6 search7 search_busy search_done]
-+ search_level
-.model search_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
++ bridge_level

@@ -73,13 +73,13 @@ search-test: icarus-tools
 	$(VVP) -n $(COSIM_DIR)/trip_search_tb.vvp
 
 # Run the d_cosim smoke deck in plain ngspice
-# The deck and its fragment are copied with $ROOT filled in, as signoff does.
+# The deck and its fragments are copied with $ROOT filled in, as signoff does.
 # sim_args gets a relative path, because ngspice lowers the case of that
 # string and Icarus would then miss a file under a mixed-case root.
 cosim-smoke: cosim
 	@mkdir -p $(COSIM_DIR)/smoke
 	@printf 'set num_threads=1\n' > $(COSIM_DIR)/smoke/.spiceinit
-	sed -e 's|"$$ROOT/$(COSIM_VVP)"|"../segcal_cal_cosim.vvp"|' -e 's|$$ROOT|$(CURDIR)|g' benches/cal_cosim.inc > $(COSIM_DIR)/smoke/cal_cosim.inc
-	sed 's|$$ROOT/benches/cal_cosim.inc|cal_cosim.inc|' tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke/cosim_smoke.sp
-	cp benches/cal_bridges.inc $(COSIM_DIR)/smoke/cal_bridges.inc
+	sed -e 's|"$$ROOT/$(COSIM_DIR)/\([a-z_]*\.vvp\)"|"../\1"|' -e 's|$$ROOT|$(CURDIR)|g' benches/bridges.inc > $(COSIM_DIR)/smoke/bridges.inc
+	sed 's|$$ROOT/benches/||' tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke/cosim_smoke.sp
+	cp benches/cal_cosim.inc benches/cal_bridges.inc $(COSIM_DIR)/smoke/
 	cd $(COSIM_DIR)/smoke && SPICE_USERINIT_DIR=$(CURDIR)/$(COSIM_DIR)/smoke $(NGSPICE) -b cosim_smoke.sp

@@ -5,6 +5,7 @@ Segcal trim search d_cosim smoke test
 .param step_mv=1.0
 .param unit_ratio={2.2/130}
 
+.include $ROOT/benches/bridges.inc
 .include $ROOT/benches/cal_cosim.inc
 
 * Supply the clock and control lines through 1k
