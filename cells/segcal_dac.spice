@@ -27,38 +27,41 @@ XMTP4 ct4 cb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 
 * resistor string
 * 32 equal units from vlo to vhi. Tap k is vlo plus k steps, so code 0 is the baseline at vlo.
-XR0 vlo t1 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR1 t1 t2 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR2 t2 t3 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR3 t3 t4 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR4 t4 t5 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR5 t5 t6 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR6 t6 t7 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR7 t7 t8 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR8 t8 t9 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR9 t9 t10 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR10 t10 t11 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR11 t11 t12 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR12 t12 t13 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR13 t13 t14 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR14 t14 t15 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR15 t15 t16 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR16 t16 t17 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR17 t17 t18 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR18 t18 t19 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR19 t19 t20 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR20 t20 t21 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR21 t21 t22 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR22 t22 t23 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR23 t23 t24 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR24 t24 t25 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR25 t25 t26 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR26 t26 t27 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR27 t27 t28 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR28 t28 t29 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR29 t29 t30 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR30 t30 t31 vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
-XR31 t31 vhi vss rppd w=0.5u l=1u b=0 $ about 0.6 kOhm, string near 19 kOhm so the references carry 2 uA
+* The units are 2 um wide because the string's own resistance, largest at mid-scale, set the slowest
+* step. At 0.5 um the step from 0 to 20 took 65 ns to settle within 0.1 mV at ss, 0 C, and 2 um
+* brings the slowest step of the range (0 to 25) to 41 ns.
+XR0 vlo t1 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR1 t1 t2 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR2 t2 t3 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR3 t3 t4 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR4 t4 t5 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR5 t5 t6 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR6 t6 t7 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR7 t7 t8 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR8 t8 t9 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR9 t9 t10 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR10 t10 t11 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR11 t11 t12 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR12 t12 t13 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR13 t13 t14 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR14 t14 t15 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR15 t15 t16 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR16 t16 t17 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR17 t17 t18 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR18 t18 t19 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR19 t19 t20 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR20 t20 t21 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR21 t21 t22 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR22 t22 t23 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR23 t23 t24 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR24 t24 t25 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR25 t25 t26 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR26 t26 t27 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR27 t27 t28 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR28 t28 t29 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR29 t29 t30 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR30 t30 t31 vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
+XR31 t31 vhi vss rppd w=2u l=1u b=0 $ about 0.18 kOhm, string near 5.8 kOhm so the references carry 7 uA
 
 * switch tree
 * NMOS pass devices. The taps sit at 0.35 to 0.39 V, so even at 1.08 V the gate drive is 0.69 V.
