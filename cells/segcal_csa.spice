@@ -14,9 +14,9 @@ XMP1 vbnc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * devices under the cascodes keep that drop whatever the corner does to the thresholds.
 * XMC1 takes its gate from the boost amplifier below, which holds fold1 at the drop of XRBN.
 XMBNC vbnc vbnc rbn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMC2
-XRBN rbn vss vss rppd w=0.5u l=69.2u b=0 $ 32 kOhm, folding nodes near 0.19 V
+XRBN rbn vss vss rppd w=0.5u l=69.2u b=0 $ 36 kOhm, folding nodes near 0.2 V, which keeps XMS1 saturated at ss and 85 C
 XMBPC vbpc vbpc rbp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMP10
-XRBP vdd rbp vss rppd w=0.5u l=69.3u b=0 $ 40 kOhm, 0.2 V across XMP7 and XMP8
+XRBP vdd rbp vss rppd w=0.5u l=69.3u b=0 $ 36 kOhm, 0.25 V across XMP7 and XMP8
 
 * input pair
 XMTAIL tail vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ five units, about 27 uA
@@ -24,20 +24,20 @@ XMIN1 fold1 in tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43
 XMIN2 fold2 vref tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matches XMIN1
 
 * folded cascode
-XMS1 fold1 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six units, about 28 uA, long for low gm
+XMS1 fold1 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six units, about 28 uA, above the whole tail so that XMC1 keeps current whatever the pair steers
 XMS2 fold2 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ matches XMS1
-XMC1 out vgc fold1 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little
+XMC1 out vgc fold1 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little, 8 um fingers
 XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches XMC1, small drain and gate on the mirror path
-XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ out reaches 0.72 V at ss before it leaves saturation
+XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ about 15 uA, wide so that out at 0.62 V leaves it 50 mV above saturation at ss and 85 C
 XMP10 out vbpc pc1 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches XMP9
-XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ density of 4/1 um with a quarter of the gate, mirror pole well above the 68 MHz crossing
+XMP7 pc2 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ below the density of 4/1 um, so 60 mV of headroom at ss, mirror pole well above the crossing
 XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XMP7
 
 * gain boost of XMC1
 * Without XCG the gate of XMC1 follows fold1 through its own Cgs above the booster's bandwidth,
 * which lowers the cascode's gm there and costs phase margin. XCG must stay small all the same.
-* A large pulse turns XMC1 off and drives vgc low, and with 200 fF on 2 uA the 120 fC step of
-* the linearity bench read 11% high at ff, 40 ns after the pulse.
+* The sinks carry more than the tail, so a large pulse can no longer turn XMC1 off and drive vgc
+* to ground. XMC1 keeps about 3 uA and vgc stays within 0.1 V of its rest level at 150 fC.
 XMGT gtail vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 0.8 of a unit, 4 uA, so that vgc slews back quickly after a large pulse
 XMG1 gdiode rbn gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong inversion lifts gtail, so XMG2 stays saturated with vgc near 0.5 V
 XMG2 vgc fold1 gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMG1
