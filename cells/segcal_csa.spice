@@ -37,7 +37,7 @@ XMP8 pc1 nodex vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u 
 * Without XCG the gate of XMC1 follows fold1 through its own Cgs above the booster's bandwidth,
 * which lowers the cascode's gm there and costs phase margin. XCG must stay small all the same.
 * The sinks carry more than the tail, so a large pulse can no longer turn XMC1 off and drive vgc
-* to ground. XMC1 keeps about 3 uA and vgc stays within 0.1 V of its rest level at 150 fC.
+* to ground. At ss and 85 C XMC1 keeps about 3 uA and vgc stays within 0.1 V of its rest level at 150 fC.
 XMGT gtail vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 0.8 of a unit, 4 uA, so that vgc slews back quickly after a large pulse
 XMG1 gdiode rbn gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong inversion lifts gtail, so XMG2 stays saturated with vgc near 0.5 V
 XMG2 vgc fold1 gtail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMG1

@@ -1,0 +1,66 @@
+# Charge amplifier: large hits
+
+**Seen.** After a 120 fC pulse at ss, 85 C, 300 fF, amp_out overshot by 18% and was still 3.9 mV above its final value 50 ns after the pulse ended, where the charge ADC needs it within 39 uV (0.1 LSB). The booster's output vgc fell from 0.50 V to 0.08 V during the pulse. At ff, 0 C, 100 fF the overshoot was 10% and the error 50 ns after the pulse 496 uV, with vgc at ground. The linearity row read 2.98% at ss, 85 C, 300 fF. The open-loop gain at the reset level was 66.8 dB at ss, 85 C, and 64.6 dB with amp_out at 0.62 V, the level of a 120 fC hit at that corner.
+
+**Cause.** At ss and 85 C the sinks XMS1 and XMS2 carried 18.4 uA each and the tail 25.8 uA, so the output branch had 5.7 uA. A 120 fC pulse asks about 12 uA through Cf, and the input pair then steered its whole tail into fold1. Because the current of XMC1 is the sink's current less the pair's, it fell to zero. fold1 rose out of the booster's range, XMG4 pulled vgc to ground, and amp_out ran on until the booster had recharged XCG. XMS1 also worked at the edge of saturation (Vds 0.177 V against a saturation voltage of 0.182 V), which cost gain at every output level.
+
+**Fix.** The sinks now carry more current than the whole tail, so the pair can never take all of the sink's current from XMC1, and the output branch carries about 15 uA. The changes are listed below.
+
+| Device | Before | Now | Why |
+|---|---|---|---|
+| XMS1, XMS2 | 16/2 um, four units | 24/2 um, six units | 28 uA, above the tail of 25.8 uA at ss, 85 C |
+| XMC1, XMC2 | 6/0.5 um | 16/0.5 um, two fingers | same current density at 15 uA |
+| XMP9, XMP10 | 6/0.5 um | 32/0.5 um, four fingers | lower saturation voltage, so that XMP10 stays saturated at 0.62 V |
+| XMP7, XMP8 | 2/0.5 um | 10/0.5 um | 60 mV above saturation at ss, 85 C with amp_out at 0.62 V |
+| XRBN | 32 kOhm | 36 kOhm | fold1 near 0.20 V, so that XMS1 has 17 mV of headroom |
+| XRBP | 40 kOhm | 36 kOhm | moves 20 mV from XMP8 to XMP10 at the top of the range |
+
+A bound on the pair or a clamp on vgc alone was not used, because either leaves the 5.7 uA of the old output branch, and the gain at the top of the range fell below 60 dB when only the sinks were widened (57.6 dB with the old PMOS sizes, `signoff sim signoff/segcal.toml loop --corner ss --at temp=85 --at cdet=300f --samples 0`).
+
+**After.** The settling bench (settle.sp) releases the reset at 20 ns and draws a 10 ns pulse from the pad that ends at 61 ns. It compares amp_out 50 ns after the pulse with its value 400 ns later and subtracts the same difference from a run without a pulse, which removes the drift of the reset switch's leakage. A third case stands in for the charge ADC. 512 cap_cmim units of 1.15 um (about 1.1 pF) have their top plates on vcm (0.85 V through 50 Ohm) and their bottom plates at vlo, and 20 ns after the pulse the bottom plates leave vlo and meet amp_out through a transmission gate of kit devices (4/0.13 and 8/0.13 um). amp_out is then read 150 ns after the connection against its value 400 ns later, less the drift of the same connection without a pulse. The rows hold at ss, 85 C, 300 fF and at ff, 0 C, 100 fF. A run costs 24 CPU s at ss and 23 CPU s at ff. A reltol of 1e-3 saved only 4% and a print step of 0.2 ns in place of 1 ns moved no figure by more than 2 uV, so both stay at their defaults.
+
+The figures below are from `signoff sim signoff/segcal.toml settle --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The 150 fC rows are reruns of the same run folders with qin set to 150f and the current of XMC1 saved.
+
+| Case | Before | Now | XMC1 lowest | vgc lowest |
+|---|---|---|---|---|
+| 120 fC, ss, 85 C, 300 fF (settle_uv) | 3879 uV | 2.8 uV | 4.9 uA | 0.486 V |
+| 4 fC, ss, 85 C, 300 fF (settle_4fc_uv) | 0.1 uV | 0.5 uV | | |
+| Array after 120 fC, ss, 85 C, 300 fF (settle_array_uv) | 11.4 uV | 27.0 uV | | 0.483 V |
+| 120 fC, ff, 0 C, 100 fF | 496 uV | 3.6 uV | 0.55 uA | 0.388 V |
+| 4 fC, ff, 0 C, 100 fF | 0.1 uV | 0.1 uV | | |
+| Array after 120 fC, ff, 0 C, 100 fF | 0.0 uV | 0.0 uV | | 0.369 V |
+| 150 fC, ss, 85 C, 300 fF | not run | 1.6 uV, array 26 uV | 3.4 uA | 0.476 V |
+| 150 fC, ff, 0 C, 100 fF | not run | 14.4 uV, array 0.1 uV | 0.016 uA | 0.317 V |
+
+The overshoot after 120 fC is now 0.002% at ss and 0.6% at ff. When the array connects, amp_out falls to 0.48 V and returns as a single exponential with a time constant of about 17 ns at ss, 85 C, 300 fF, set by the loop with 1.6 pF on amp_out. The dip and the slewing after it last about 10 ns, so the array case is limited by the loop's bandwidth and not by the output current.
+
+Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 from vbnc was tried and dropped, because it also lowered the current of XMP1 and with it the folding nodes to 0.15 V at ff.
+
+The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23):
+
+| Row | Point | Now | Before |
+|---|---|---|---|
+| open_loop_gain | ss, 85 C | 65.1 dB | 66.8 dB |
+| open_loop_gain_high | ss, 85 C, amp_out 0.624 V | 62.8 dB | 64.6 dB |
+| phase_margin, worst of 100 and 300 fF and both temperatures at three corners | ff, 0 C, 100 fF | 67.6 deg | 63.1 deg |
+| noise | ss, 85 C, 300 fF | 0.147 fC | 0.138 fC |
+| noise | tt and ff, 85 C, 300 fF | 0.139 and 0.133 fC | 0.131 and 0.125 fC |
+| gain | 12 points | 2.2562 to 2.7562 mV/fC | 2.2571 to 2.7565 mV/fC |
+| gain_wired | 12 points | 2.2285 to 2.7225 mV/fC | 2.2294 to 2.7227 mV/fC |
+| latency | ss, 85 C, 300 fF | 20.86 ns | 21.09 ns |
+| latency_trimmed | ss, 85 C, 300 fF, vlo_shift 17m | 22.14 ns | 22.52 ns |
+| power | tt | 234.3 uW, amplifier 93.7 uW | 210.7 uW, amplifier 70.4 uW |
+| inl (stretch) | 12 points of the lock | at most 0.005% | 2.98% at ss, 85 C, 300 fF |
+
+The open-loop gain at both levels, with the other corners and temperatures (the loop bench, 300 fF):
+
+| Corner | Temperature | open_loop_gain_db | open_loop_gain_high_db | Level |
+|---|---|---|---|---|
+| tt | 0 C | 70.3 dB | 69.2 dB | 0.651 V |
+| tt | 85 C | 66.7 dB | 66.9 dB | 0.652 V |
+| ss | 0 C | 68.4 dB | 65.5 dB | 0.623 V |
+| ss | 85 C | 65.1 dB | 62.8 dB | 0.624 V |
+| ff | 0 C | 71.5 dB | 71.6 dB | 0.684 V |
+| ff | 85 C | 67.6 dB | 69.0 dB | 0.685 V |
+
+The second point holds amp_out at the level that 120 fC gives on the corner's own Cf. The loop deck reads the capacitance of XCF from the run, steps Vloop by that level, and lets the reset switch hold pad and amp_out there while the gate of XMIN1 stays at the reset level. The noise row has 2% of margin left at ss, 85 C. The sinks are now the largest share after the input pair, so a further rise in their current must come with a check of that row.
