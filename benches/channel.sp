@@ -15,7 +15,9 @@ Segcal channel from detector pulse to hit flag
 .param trel=372n
 .param tsettle=85n
 .param tedge={25n+10n*ceil((trel-25n)/10n)}
-.param tpulse={tedge+995n}
+* cycles at zero charge between release and the pulse; the quiet rows count 100
+.param quiet=100
+.param tpulse={tedge+10n*quiet-5n}
 .param tstop={tpulse+125n}
 
 * supply, references, biases and clock, ramped from zero
@@ -50,6 +52,7 @@ Xlines clk cal_clk cal_rst_n cal_start thr0 thr1 thr2 thr3 thr4
 Vk_check k_check 0 {trel-tsettle}
 Vk_edge k_edge 0 {tedge}
 Vk_pulse k_pulse 0 {tpulse}
+Vk_quiet k_quiet 0 {quiet}
 
 * detector: pad capacitance and a 10 ns pulse drawn from the pad
 Cdet pad 0 {cdet}
@@ -66,13 +69,14 @@ Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 
 .tran 0.1n {tstop}
 .save v(hit) v(cal_busy) v(xch.amp_out) v(xch.dac_out) v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)
-+ v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5) v(k_check) v(k_edge) v(k_pulse)
++ v(trimn0) v(trimn1) v(trimn2) v(trimn3) v(trimn4) v(trimn5) v(k_check) v(k_edge) v(k_pulse) v(k_quiet)
 
 .control
 run
 let tcheck = v(k_check)[0]
 let tedge = v(k_edge)[0]
 let tpulse = v(k_pulse)[0]
+let quiet = v(k_quiet)[0]
 
 * stop unless calibration ended a DAC settling time before release
 meas tran busy_settled find v(cal_busy) at=$&tcheck
@@ -101,11 +105,11 @@ end
 echo trim_p_code = $&code_p
 echo trim_n_code = $&code_n
 
-* flags over 100 quiet cycles after release
+* flags over the quiet cycles after release
 * Each decision is read 8 ns after its rising edge, while the SR latch holds it.
 let flags = 0
 let k = 0
-while k lt 100
+while k lt quiet
   let tread = tedge + 8n + 10n * k
   meas tran hk find v(hit) at=$&tread
   if hk gt 0.5

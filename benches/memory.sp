@@ -32,12 +32,15 @@ Chit hit 0 5f
 * a decision taken from there is not one that the clocked channel ever makes.
 .ic v(hit)=0
 
+* constants for the control section
+Vk_vdd k_vdd 0 {vdd}
+
 .save v(hit)
 
 .control
 let hold_step = 0.1m
 let decisions = 16
-let vsupply = @vdd[dc]
+let vsupply = @vk_vdd[dc]
 let high = 0.8 * vsupply
 let low = 0.2 * vsupply
 

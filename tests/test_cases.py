@@ -14,7 +14,8 @@ from scripts.runlog import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases").glob("*.toml"))
-WORKERS = max(1, min(4, (os.cpu_count() or 2) // 2))
+# JOBS, as the Makefile names it, caps the simulators that run at once
+WORKERS = int(os.environ.get("JOBS") or max(1, min(4, (os.cpu_count() or 2) // 2)))
 
 
 def simulate(case, run):
