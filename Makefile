@@ -5,7 +5,8 @@ NGSPICE ?= ngspice
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIG := signoff/segcal.toml
-BENCHES := gain loop noise channel trim latency power linearity latch dac range memory
+BENCHES = $(shell $(PYTHON) -m scripts.results benches $(CONFIG))
+TYP_DIR := build/typ
 JOBS ?= $(shell nproc)
 CORNER ?= ss
 VDD ?= 1.08
@@ -32,6 +33,28 @@ ifneq ($(filter mc,$(MAKECMDGOALS)),)
   endif
 endif
 
+# Check the settings of make typ in the same way
+# make typ runs every bench at tt without mismatch, so it refuses any other setting of a run
+# rather than ignore it.
+TYP_TAKES := JOBS SIGNOFF NGSPICE PYTHON KLAYOUT IVERILOG VVP MAGIC PDK_ROOT
+ifneq ($(filter typ,$(MAKECMDGOALS)),)
+  TYP_REFUSED := $(filter-out $(TYP_TAKES),$(foreach name,$(.VARIABLES),$(if $(filter command line,$(origin $(name))),$(name))))
+  ifneq ($(TYP_REFUSED),)
+    $(error make typ does not take $(TYP_REFUSED); it runs every bench at tt without mismatch and takes only JOBS)
+  endif
+  ifeq ($(shell echo '$(JOBS)' | grep -Ex '[1-9][0-9]{0,2}'),)
+    $(error JOBS=$(JOBS) is not a whole number from 1 to 999)
+  endif
+  BENCHES := $(BENCHES)
+  ifeq ($(BENCHES),)
+    $(error no bench found in $(CONFIG))
+  endif
+endif
+
+# Split JOBS into benches at a time and runs of each
+TYP_RUN_JOBS = $(if $(filter 1,$(JOBS)),1,2)
+TYP_AT_ONCE = $(if $(filter 1,$(JOBS)),1,$(shell echo $$(( $(JOBS) / 2 ))))
+
 # The included files hold rules of their own, so name the default goal here
 .DEFAULT_GOAL := all
 
@@ -54,17 +77,20 @@ tools: icarus-tools
 	@command -v $(KLAYOUT) >/dev/null 2>&1 || { echo "error: $(KLAYOUT) not found; KLayout is needed for the layout's picture and for sign-off's DRC" >&2; exit 1; }
 	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, scipy, matplotlib or pytest; install requirements.txt with pip" >&2; exit 1; }
 
-# Run the whole channel and every bench at the typical corner, without mismatch
-# Four benches run at a time, two runs each, and each prints its figures as it ends.
-# A bench that misses a row does not stop the others; the table at the end gives the verdict.
+# Run every bench of the configuration at the typical corner, without mismatch
+# The runs write into a folder of their own, which replaces the last results once the table is
+# written. A bench that misses a row does not stop the others, and the table gives the verdict.
 typ: tools all
-	@echo "running $(BENCHES) at tt without mismatch, in build/typ"
-	@$(MAKE) --no-print-directory -j 4 $(addprefix typ-,$(BENCHES))
-	@$(PYTHON) -m scripts.typ_table build/typ $(BENCHES)
+	@rm -rf $(TYP_DIR).new
+	@mkdir -p $(TYP_DIR).new
+	@echo "running $(BENCHES) at tt without mismatch, $(TYP_AT_ONCE) benches at a time with $(TYP_RUN_JOBS) runs each, in $(TYP_DIR).new"
+	@$(MAKE) --no-print-directory -j $(TYP_AT_ONCE) $(addprefix typ-,$(BENCHES))
+	@status=0; $(PYTHON) -m scripts.typ_table --config $(CONFIG) $(TYP_DIR).new $(BENCHES) || status=$$?; \
+	  rm -rf $(TYP_DIR) && mv $(TYP_DIR).new $(TYP_DIR) && echo "results in $(TYP_DIR)"; exit $$status
 
 typ-%:
 	@echo "running $* at tt"
-	-@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 2 --out build/typ/$*
+	-@bash -o pipefail -c '$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j $(TYP_RUN_JOBS) --out $(TYP_DIR).new/$* 2>&1 | tee $(TYP_DIR).new/$*.log'
 
 # Run every bench at slow, typical and fast, the latency bench with its fixed phases too
 corners: tools all

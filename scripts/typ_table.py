@@ -4,38 +4,26 @@ import re
 import sys
 from pathlib import Path
 
-HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+from scripts.results import ResultError, read_table, row_names
+
 CELL_LINE = re.compile(r"^\* (segcal_\w+)(, extracted by Magic)?\s*$")
 
-
-def read_table(path):
-    """Rows of one signoff table.md as dicts; a missing file or a garbled table raises ValueError."""
-    if not path.is_file():
-        raise ValueError(f"{path}: no table")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != HEADER:
-        raise ValueError(f"{path}: not a table of {', '.join(HEADER)}")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(HEADER):
-            raise ValueError(f"{path}: a row of {len(cells)} cells, not {len(HEADER)}: {line}")
-        rows.append(dict(zip(HEADER, cells)))
-    return rows
+# What the sign-off tool prints for a run stopped at its time limit
+TIME_LIMIT = re.compile(r"no verdict after [\d.]+ minutes|had timed out")
 
 
 def netlist(bench_folder):
     """Which blocks the bench's runs held as extractions, from the header of a run's cells.spice."""
     cells = sorted(bench_folder.glob("spec/*/*/cells.spice"))
     if not cells:
-        raise ValueError(f"{bench_folder}: no run folder with cells.spice")
+        raise ResultError(f"{bench_folder}: no run folder with cells.spice")
     extracted, schematic = [], []
     for line in cells[0].read_text(errors="replace").splitlines()[:5000]:
         match = CELL_LINE.match(line)
         if match:
             (extracted if match[2] else schematic).append(match[1].removeprefix("segcal_"))
     if not extracted and not schematic:
-        raise ValueError(f"{cells[0]}: no cell headers")
+        raise ResultError(f"{cells[0]}: no cell headers")
     if not extracted:
         return "schematic"
     if not schematic:
@@ -43,40 +31,72 @@ def netlist(bench_folder):
     return f"{', '.join(sorted(set(extracted)))} extracted, rest schematic"
 
 
-def summary(folder, benches):
-    """Markdown table of every row and the verdict line; a bench with no table counts as a miss."""
-    lines = ["| Bench | Row | Limit | Figure | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|---|"]
-    missed, counted, broken = [], 0, []
+def timed_out(folder, bench):
+    """Whether the bench's own log says that a run reached the sign-off tool's time limit."""
+    log = folder / f"{bench}.log"
+    return log.is_file() and bool(TIME_LIMIT.search(log.read_text(errors="replace")))
+
+
+def summary(folder, benches, names=None):
+    """Markdown table of every row and the verdict line.
+
+    A row with no figure is not measured, and is named so apart from a missed one. A bench with
+    no table counts as not measured when its log shows the time limit, and as broken otherwise.
+    """
+    names = names or {}
+    lines = ["| Bench | Name | Row | Limit | Figure | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|---|---|"]
+    missed, unmeasured, broken, counted = [], [], [], 0
     for bench in benches:
         bench_folder = folder / bench
+        limit = timed_out(folder, bench)
         try:
             rows = read_table(bench_folder / "spec" / "table.md")
-            held = netlist(bench_folder) if rows else ""
-        except ValueError as error:
-            broken.append(f"{bench}: {error}")
+            held = netlist(bench_folder) if rows and any(row["Worst"] for row in rows) else ""
+        except ResultError as error:
+            if limit:
+                unmeasured.append(f"{bench}: every row, since a run reached the sign-off tool's time limit")
+            else:
+                broken.append(f"{bench}: {error}")
             continue
         for row in rows:
             counted += 1
-            met = row["Status"].startswith("met")
-            if not met:
-                missed.append(f"{bench}: {row['Row']}")
-            lines.append(f"| {bench} | {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
-                         f"{row['Status']} | {held} |")
-    if broken or missed:
-        verdict = f"typical check: {len(missed)} of {counted} rows missed, {len(broken)} benches gave no table"
+            name = names.get(row["Row"], "")
+            label = f"{bench}: {name or row['Row']}"
+            status = row["Status"]
+            if status.startswith("not measured"):
+                reason = "a run reached the sign-off tool's time limit" if limit else "a run gave no figure"
+                status = f"not measured ({reason})"
+                unmeasured.append(f"{label}, {reason}")
+            elif not status.startswith("met"):
+                missed.append(label)
+            lines.append(f"| {bench} | {name} | {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
+                         f"{row['Where']} | {status} | {held} |")
+    if missed or unmeasured or broken:
+        verdict = (f"typical check: {len(missed)} of {counted} rows missed, {len(unmeasured)} not measured, "
+                   f"{len(broken)} benches gave no table")
     else:
         verdict = f"typical check: all {counted} rows met"
-    return "\n".join(lines), verdict, missed + broken
+    problems = [f"missed: {item}" for item in missed] + [f"not measured: {item}" for item in unmeasured] + \
+        [f"no table: {item}" for item in broken]
+    return "\n".join(lines), verdict, problems
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: python3 -m scripts.typ_table FOLDER BENCH [BENCH ...]", file=sys.stderr)
+    arguments = argv[1:]
+    config = None
+    if len(arguments) >= 2 and arguments[0] == "--config":
+        config, arguments = arguments[1], arguments[2:]
+    if len(arguments) < 2:
+        print("usage: python3 -m scripts.typ_table [--config CONFIG] FOLDER BENCH [BENCH ...]", file=sys.stderr)
         return 2
-    table, verdict, problems = summary(Path(argv[1]), argv[2:])
+    folder = Path(arguments[0])
+    names = row_names(config) if config else {}
+    print(f"reading {len(arguments) - 1} benches in {folder}", flush=True)
+    table, verdict, problems = summary(folder, arguments[1:], names)
+    (folder / "table.md").write_text(table + "\n\n" + verdict + "\n")
     print(table)
     for problem in problems:
-        print(f"not met: {problem}")
+        print(problem)
     print(verdict)
     return 1 if problems else 0
 
