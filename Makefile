@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 PYTHON ?= python3
 KLAYOUT ?= klayout
+OPENROAD ?= openroad
 CONFIG := signoff/segcal.toml
 BENCHES = $(shell $(PYTHON) -m scripts.results benches $(CONFIG))
 TYP_DIR := build/typ
@@ -75,6 +76,10 @@ tools: icarus-tools
 	@command -v $(NGSPICE) >/dev/null 2>&1 || { echo "error: $(NGSPICE) not found; ngspice 45 with XSPICE is needed" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "error: $(SIGNOFF) not found; the sign-off command must be installed" >&2; exit 1; }
 	@command -v $(KLAYOUT) >/dev/null 2>&1 || { echo "error: $(KLAYOUT) not found; KLayout is needed for the layout's picture and for sign-off's DRC" >&2; exit 1; }
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "error: $(MAGIC) not found; Magic 8.3 is needed for the latch's layout" >&2; exit 1; }
+	@command -v $(OPENROAD) >/dev/null 2>&1 || { echo "error: $(OPENROAD) not found; OpenROAD is needed for the calibration logic's flow" >&2; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "error: FLOW_HOME is not set; it must point at the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: no OpenROAD-flow-scripts Makefile under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, scipy, matplotlib or pytest; install requirements.txt with pip" >&2; exit 1; }
 
 # Run every bench of the configuration at the typical corner, without mismatch
@@ -102,6 +107,8 @@ corners: tools all
 # A seed that misses the offset row does not stop it; the table reads every run and fails on one with no figure.
 mc: tools all
 	@rm -rf $(MC_DIR).new
+	@mkdir -p $(MC_DIR).new
+	@printf 'CORNER=%s\nVDD=%s\nTEMP=%s\nSEEDS=%s\n' '$(CORNER)' '$(VDD)' '$(TEMP)' '$(SEEDS)' > $(MC_DIR).new/settings
 	@echo "running the trim bench for $(SEEDS) seeds at $(CORNER), $(VDD) V, $(TEMP) C, in $(MC_DIR).new"
 	-$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at untrimmed=1 --samples $(SEEDS) -j $(JOBS) --out $(MC_DIR).new/trim
 	@echo "running the range bench at $(CORNER), $(VDD) V, $(TEMP) C"

@@ -87,10 +87,10 @@ def test_every_missing_input_is_named_with_its_command(tmp_path, capsys):
     assert datasheet.main(argv) == 1
     error = capsys.readouterr().err
     print(error)
-    for part in ("segcal/spec/values.csv", "latch/report.json", "mc/trim", "mc/range", "none.in.md",
+    for part in ("segcal/spec/values.csv", "latch/report.json", "mc/trim", "mc/range", "mc/settings", "none.in.md",
                  "segcal/spec/scurve/ss/figures.json", "segcal/spec/flow/*/command.log"):
         assert f"missing {tmp_path}/{part}" in error
-    assert "make mc CORNER=ss VDD=1.08 SEEDS=40" in error
+    assert "mc/settings (made by make mc)" in error
     assert "made by make signoff" in error
 
 
@@ -112,3 +112,19 @@ def test_power_results_refuse_a_missing_share(tmp_path):
     (run / "run.log").write_text("power_uw = 200\npower_csa_uw = 70\n")
     with pytest.raises(datasheet.DataError, match="power_follower_uw"):
         datasheet.power_results(tmp_path)
+
+
+def test_mc_label_comes_from_the_run(tmp_path):
+    print("checking the make mc label against the run's settings")
+    (tmp_path / "settings").write_text("CORNER=tt\nVDD=1.2\nTEMP=27\nSEEDS=2\n")
+    settings = datasheet.read_mc_settings(tmp_path)
+    table = {27.0: {1: (4.0, 0.2), 2: (-6.0, -0.3)}}
+    text = datasheet.mc_text(table, {27.0: 35.0}, "2026-12-24", settings)
+    assert text.startswith("From `make mc CORNER=tt VDD=1.2 TEMP=27 SEEDS=2` of 2026-12-24")
+    assert "CORNER=ss" not in text
+    (tmp_path / "settings").write_text("CORNER=tt\nVDD=1.2\nTEMP=27\nSEEDS=3\n")
+    with pytest.raises(datasheet.DataError, match="ran 3 seeds"):
+        datasheet.mc_text(table, {27.0: 35.0}, "2026-12-24", datasheet.read_mc_settings(tmp_path))
+    (tmp_path / "settings").write_text("CORNER=tt\n")
+    with pytest.raises(datasheet.DataError, match="no VDD, TEMP, SEEDS"):
+        datasheet.read_mc_settings(tmp_path)

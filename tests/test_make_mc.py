@@ -53,3 +53,10 @@ def test_good_settings_write_a_new_folder_first(project):
     replaces = [index for index, line in enumerate(lines) if "mv build/mc.new build/mc" in line]
     assert writes and replaces and writes[0] < replaces[0]
     assert not any("rm -rf build/mc " in line or line.endswith("rm -rf build/mc") for line in lines[: replaces[0]])
+
+
+def test_settings_are_written_beside_the_runs(project):
+    done = make(project, "CORNER=tt", "VDD=1.2", "SEEDS=12", "TEMP=27", dry=True)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert "printf 'CORNER=%s\\nVDD=%s\\nTEMP=%s\\nSEEDS=%s\\n' 'tt' '1.2' '27' '12' > build/mc.new/settings" in done.stdout
