@@ -2,7 +2,6 @@
 """Segcal datasheet and its plots."""
 
 import argparse
-import csv
 import datetime
 import json
 import math
@@ -21,6 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from scripts.mc_table import read_range, read_trim, summary  # noqa: E402
+from scripts import results  # noqa: E402
 from scripts.runlog import MEASURED, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,39 +57,18 @@ class DataError(Exception):
 
 def read_values(path):
     """Rows of a sign-off run's values.csv: {row: [(where, value, unit)]}."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing; run the sign-off first")
-    table = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise DataError(f"{path}: not a values.csv (columns {reader.fieldnames})")
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except ValueError as error:
-                raise DataError(f"{path}: row {line['row']} at {line['where']}: {line['value']!r} is no number") from error
-            table.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
-    if not table:
-        raise DataError(f"{path}: no rows")
-    return table
+    try:
+        return results.read_values(path)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
 
 
 def read_summary(path):
-    """Rows of a sign-off run's table.md, keyed by their 'about' text."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing; run the sign-off first")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise DataError(f"{path}: no results table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise DataError(f"{path}: garbled line {line!r}")
-        rows.append(dict(zip(header, cells)))
-    return rows
+    """Rows of a sign-off run's table.md."""
+    try:
+        return results.read_table(path)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
 
 
 def read_verdict(report):
@@ -120,15 +99,11 @@ def sweep(folder, bench, name):
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file (time, value pairs), as {name: (times, values)}."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != 2 * len(names) for row in rows):
-        raise DataError(f"{path}: expected {2 * len(names)} columns on every line")
-    columns = {}
-    for index, name in enumerate(names):
-        columns[name] = ([float(row[2 * index]) for row in rows], [float(row[2 * index + 1]) for row in rows])
-    return columns
+    try:
+        columns = results.read_wrdata(path, names)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
+    return {name: (list(columns["time"]), list(columns[name])) for name in names}
 
 
 # Runs of make datasheet's own

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 from model import segcal
+from scripts import results
 from scripts.runlog import MEASURED, figures_in
 
 # Detector and threshold
@@ -167,31 +168,12 @@ def run_deck(folder, name, stop=False, deck=None):
 def read_table(path, names):
     """Columns of a wrdata file with its vector names; a missing column or a garbled row raises ValueError."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no data file")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: garbled data ({error})") from None
-    if not header or header[0] != "time":
+    if path.is_file() and path.read_text().split(maxsplit=1)[:1] != ["time"]:
         raise ValueError(f"{path}: no header of vector names")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column for {', '.join(missing)}")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not a number")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return results.read_wrdata(path, names)
 
 
-def value_at(table, name, time_ns):
-    time = table["time"]
-    if not time[0] - 1e-12 <= time_ns * 1e-9 <= time[-1] + 1e-12:
-        raise ValueError(f"{name} is wanted at {time_ns} ns, outside the run's 0 to {time[-1] * 1e9:.1f} ns")
-    return float(np.interp(time_ns * 1e-9, time, table[name]))
+value_at = results.value_at
 
 
 # Block figures
