@@ -65,7 +65,7 @@ Calibrate once after power-up, and again whenever the supply or the temperature 
 1. Ramp the supply and the references, and hold rst high and rst_n low.
 2. Release rst_n. Wait at least 70 ns after the supply has settled, because the amplifier's and the followers' load capacitors take about that long to charge, and a search that begins earlier sees a false sign. The benches wait 117 ns.
 3. Raise start for one clock period. busy rises at the next falling edge, and dac_code goes to 0. A start that rises while busy is high is ignored, even one first seen at the falling edge where busy falls. To calibrate again, lower start and raise it once busy is low.
-4. Keep rst high until busy has fallen. dac_code then takes thr_code. Wait 85 ns for the DAC to settle. This is at least 1.5 times the slowest code step (0 to 31, 31 to 0 or 1 to 4), which the dac_settle row holds to 56.6 ns.
+4. Keep rst high until busy has fallen. dac_code then takes thr_code. Wait 85 ns for the DAC to settle. The wait must be at least 1.5 times the slowest code step, and the dac_wait_margin row holds that ratio. The slowest steps lie in the middle of the range, because the string's resistance seen from a tap is largest there, so the dac bench times the steps 0 to 31, 31 to 0, 0 to 25 and 1 to 4.
 5. Release rst. The channel is ready.
 
 Each search takes seven decisions: a sign decision with both banks empty, which selects trim_p when it flags and trim_n otherwise, then six bits of that bank from the MSB down. The bits weigh 1, 2, 4, 7, 14 and 28 units, a little under binary, so that no carry of the drawn bank moves the trip by much more than one unit step and the search always ends within about one step of zero. The search is repeated from empty banks until two successive searches agree within one step, four searches at most, with a code k on trim_p counted as +k and one on trim_n as -k. Of two agreeing codes that differ by one step the larger is loaded, and if four searches never agree, the largest of the four. Calibration therefore takes 14, 21 or 28 clock cycles, 140 to 280 ns.
@@ -76,6 +76,9 @@ Each search takes seven decisions: a sign decision with both banks empty, which 
 | start to busy | at the next falling edge | start high over one falling edge |
 | busy | 14, 21 or 28 cycles | rst high; dac_code 0 |
 | busy falling to release of rst | at least 85 ns | dac_code equals thr_code |
+| rising edge of clk to hit | at most 5.01 ns, the input delay on hit that the logic is timed with | 0.1 mV past the trip, a full bank on the side that sets hit |
+
+A decision close to the trip takes longest when the bank on the side that sets hit is full, and at the slow corner it can end just after the falling edge at which the logic registers hit. The logic's timing covers it only if the input delay on hit in its constraints is at least the measured time, which the latch_decision row holds.
 
 A hit that arrives during calibration flows through the reset switch and can corrupt a decision, which is why the search is repeated. A pixel whose offset lies beyond the trim range ends calibration with its bank at full code, and keeps the rest of its offset.
 
