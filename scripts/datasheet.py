@@ -2,7 +2,6 @@
 """Segcal datasheet and its plots."""
 
 import argparse
-import csv
 import datetime
 import json
 import math
@@ -21,6 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from scripts.mc_table import read_range, read_trim, summary  # noqa: E402
+from scripts import results  # noqa: E402
 from scripts.runlog import MEASURED, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,39 +57,18 @@ class DataError(Exception):
 
 def read_values(path):
     """Rows of a sign-off run's values.csv: {row: [(where, value, unit)]}."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing; run the sign-off first")
-    table = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise DataError(f"{path}: not a values.csv (columns {reader.fieldnames})")
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except ValueError as error:
-                raise DataError(f"{path}: row {line['row']} at {line['where']}: {line['value']!r} is no number") from error
-            table.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
-    if not table:
-        raise DataError(f"{path}: no rows")
-    return table
+    try:
+        return results.read_values(path)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
 
 
 def read_summary(path):
-    """Rows of a sign-off run's table.md, keyed by their 'about' text."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing; run the sign-off first")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise DataError(f"{path}: no results table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise DataError(f"{path}: garbled line {line!r}")
-        rows.append(dict(zip(header, cells)))
-    return rows
+    """Rows of a sign-off run's table.md."""
+    try:
+        return results.read_table(path)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
 
 
 def read_verdict(report):
@@ -120,15 +99,11 @@ def sweep(folder, bench, name):
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file (time, value pairs), as {name: (times, values)}."""
-    if not path.is_file():
-        raise DataError(f"{path}: missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != 2 * len(names) for row in rows):
-        raise DataError(f"{path}: expected {2 * len(names)} columns on every line")
-    columns = {}
-    for index, name in enumerate(names):
-        columns[name] = ([float(row[2 * index]) for row in rows], [float(row[2 * index + 1]) for row in rows])
-    return columns
+    try:
+        columns = results.read_wrdata(path, names)
+    except results.ResultError as error:
+        raise DataError(str(error)) from None
+    return {name: (list(columns["time"]), list(columns[name])) for name in names}
 
 
 # Runs of make datasheet's own
@@ -254,7 +229,7 @@ def results_table(summary_rows, row_benches):
 def missing_inputs(args):
     """Every input of the page that is not there, each with the command that makes it."""
     signoff = "make signoff (or signoff run signoff/segcal.toml and signoff run signoff/latch.toml)"
-    mc = "make mc CORNER=ss VDD=1.08 SEEDS=40"
+    mc = "make mc"
     wanted = [
         (args.signoff / "spec" / "values.csv", signoff),
         (args.signoff / "spec" / "table.md", signoff),
@@ -264,6 +239,7 @@ def missing_inputs(args):
         (args.latch / "report.json", signoff),
         (args.mc / "trim", mc),
         (args.mc / "range", mc),
+        (args.mc / "settings", mc),
         (args.template, "git checkout doc/datasheet.in.md"),
     ]
     wanted += [(args.signoff / "spec" / "scurve" / corner / "figures.json", signoff) for corner in CORNERS]
@@ -340,10 +316,35 @@ def scurve_table(results):
     return "\n".join(lines)
 
 
-def mc_text(table, ranges, date):
+MC_SETTINGS = ("CORNER", "VDD", "TEMP", "SEEDS")
+
+
+def read_mc_settings(folder):
+    """The settings that make mc wrote beside its runs, as {name: text}."""
+    path = folder / "settings"
+    if not path.is_file():
+        raise DataError(f"{path}: missing; run make mc")
+    settings = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals and value.strip():
+            settings[name.strip()] = value.strip()
+    missing = [name for name in MC_SETTINGS if name not in settings]
+    if missing:
+        raise DataError(f"{path}: no {', '.join(missing)}")
+    return settings
+
+
+def mc_label(settings):
+    return "make mc " + " ".join(f"{name}={settings[name]}" for name in MC_SETTINGS)
+
+
+def mc_text(table, ranges, date, settings):
     temps = sorted(table)
     seeds = sorted(set().union(*(table[temp] for temp in temps)))
-    lines = [f"From `make mc CORNER=ss VDD=1.08 SEEDS={len(seeds)}` of {date}, on the extracted latch, the offset of each seed referred to amp_out:", "",
+    if len(seeds) != int(settings["SEEDS"]):
+        raise DataError(f"make mc ran {settings['SEEDS']} seeds, but its trim runs hold {len(seeds)}")
+    lines = [f"From `{mc_label(settings)}` of {date}, on the extracted latch, the offset of each seed referred to amp_out:", "",
              "| Temperature | Offset | Mean (mV) | Sigma (mV) | Worst (mV) |", "|---|---|---|---|---|"]
     for temp in temps:
         for name, index in (("before trim", 0), ("after trim", 1)):
@@ -431,6 +432,7 @@ def build(args):
     power = power_results(args.signoff)
     trim = read_trim(args.mc / "trim")
     ranges = read_range(args.mc / "range")
+    mc_settings = read_mc_settings(args.mc)
     mc_date = datetime.date.fromtimestamp((args.mc / "trim").stat().st_mtime).isoformat()
     source = f"`signoff run signoff/segcal.toml` of {date}"
 
@@ -439,7 +441,7 @@ def build(args):
     args.plots.mkdir(parents=True, exist_ok=True)
     channel = rerun_channel(args.signoff / "spec" / "channel" / "tt", args.work / "channel_tt", args.signoff / "spice")
     plot_transient(channel, args.plots / "channel_transient.png", f"a rerun of the tt channel run of {source.replace('`', '')}; latch extracted")
-    plot_offsets(trim, args.plots / "offset_trim.png", f"make mc of {mc_date}; latch extracted")
+    plot_offsets(trim, args.plots / "offset_trim.png", f"{mc_label(mc_settings)} of {mc_date}; latch extracted")
     print("running the gain and noise benches over pad capacitance", flush=True)
     for bench, extra in (("gain", []), ("noise", ["--at", "temp=85"])):
         command = ["signoff", "sim", "signoff/segcal.toml", bench, "--corner", "tt,ss,ff", "--samples", "0",
@@ -458,7 +460,7 @@ def build(args):
     # Page
     fields = {
         "generated": (f"This page is generated by `make datasheet` (`scripts/datasheet.py`, from `doc/datasheet.in.md`) out of {source} "
-                      f"({verdict}), `signoff run signoff/latch.toml` of {latch_date} ({latch_verdict}) and `make mc` of {mc_date}. "
+                      f"({verdict}), `signoff run signoff/latch.toml` of {latch_date} ({latch_verdict}) and `{mc_label(mc_settings)}` of {mc_date}. "
                       "Edit the template, not this page."),
         "results_intro": (f"The table is the sign-off's own, from {source} at the tt, ss and ff corners of the specification, "
                           "with the netlist that each figure comes from. The amplifier, follower pair and DAC are schematics with "
@@ -468,7 +470,7 @@ def build(args):
         "results_table": results_table(summary_rows, rows),
         "latch_table": results_table(latch_rows, rows),
         "scurve_table": scurve_table(scurves),
-        "mc_text": mc_text(trim, ranges, mc_date),
+        "mc_text": mc_text(trim, ranges, mc_date, mc_settings),
         "pad_text": (f"The curves are from runs of the gain and noise benches that `make datasheet` made on {today}, at each corner's "
                      "supply and temperature for the gain and at 85 C for the noise, where the specification sets its limit. The "
                      "crosses are the sign-off run's own figures. The noise is an estimate from .noise at the latch input, referred to "
