@@ -40,3 +40,5 @@ The gain bench takes a parameter `cinout` (default 0), a `cparasitic` from the p
 | ff | 85 C | 300 fF | 2.7539 | 2.7202 | -0.0108 |
 
 The planted fault tests/faults/csa_feedback_cap.patch still applies and gives 1.7932 mV/fC at ss, 300 fF, 85 C, so the gain row fails (the same command in a patched copy of the tree).
+
+The output branch was later widened to 15 uA for large hits, and the note "Charge amplifier: large hits" gives the figures of the cell as it now stands.

@@ -44,3 +44,5 @@ The tt and ff points and ss at 0 C, 100 fF were run at the step before the last 
 | power | `signoff sim signoff/segcal.toml power --corner tt --samples 0` | 210.7 uW, amplifier 70.4 uW | 206.0 uW, amplifier 65.1 uW |
 
 The inl figure grew because a pulse of 60 fC or more still turns XMC1 off and the booster takes some nanoseconds to bring vgc back. The "before" figures of inl and power are from the sign-off run that the README records. The noise and linearity benches cost 5 and 55 CPU s a run, the power bench 220.
+
+The output branch was later widened to 15 uA for large hits, and the note "Charge amplifier: large hits" gives the figures of the cell as it now stands.

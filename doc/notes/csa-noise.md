@@ -19,3 +19,5 @@
 The input pair itself is now the largest share (about 80 uV of each device at amp_out), then the sinks XMS1 and XMS2 (about 55 uV each).
 
 **After.** XCL later became 0.5 pF and XMP7 and XMP8 2/0.5 um, to make the hit faster (see the note "Charge amplifier: most of the hit latency"). At ss, 300 fF, 85 C the noise is then 0.110 fC at amp_out and 0.139 fC at the latch input (`signoff sim signoff/segcal.toml noise --corner ss --at temp=85 --at cdet=300f --samples 0`), because the followers' 0.4 pF filter most of the amplifier's wider band.
+
+The output branch was later widened to 15 uA for large hits, and the note "Charge amplifier: large hits" gives the figures of the cell as it now stands.
