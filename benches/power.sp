@@ -47,8 +47,9 @@ XFRONT pad vref rst ibias_csa ibias_sf vlo vhi code0 code1 code2 code3 code4
 XLATCH sfp sfn clk trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 hit vdd_latch 0 segcal_latch
 Chit hit 0 5f
 
-* 1 us window from 400 ns, after calibration and release
-.tran 0.1n 1400n
+* 400 ns window from 400 ns, after calibration and release
+* The channel is periodic there, and a 1 us window gave the same total within 0.001 uW.
+.tran 0.1n 800n
 .save v(vdd) v(vdd_s) v(vbias_s) v(xvref.vref_s) v(vlo_s) v(vhi_s) i(Vsup) i(Vicsa) i(Vidac) i(Visf) i(Vilatch) i(Vbias) i(v.xvref.vref) i(Vlo) i(Vhi)
 
 
@@ -60,12 +61,12 @@ let w_sf = v(vdd) * i(Visf)
 let w_latch = v(vdd) * i(Vilatch)
 let w_sup = -v(vdd_s) * i(Vsup)
 let w_refs = -v(vbias_s) * i(Vbias) - v(xvref.vref_s) * i(v.xvref.vref) - v(vlo_s) * i(Vlo) - v(vhi_s) * i(Vhi)
-meas tran p_csa avg w_csa from=400n to=1400n
-meas tran p_dac avg w_dac from=400n to=1400n
-meas tran p_sf avg w_sf from=400n to=1400n
-meas tran p_latch avg w_latch from=400n to=1400n
-meas tran p_sup avg w_sup from=400n to=1400n
-meas tran p_refs avg w_refs from=400n to=1400n
+meas tran p_csa avg w_csa from=400n to=800n
+meas tran p_dac avg w_dac from=400n to=800n
+meas tran p_sf avg w_sf from=400n to=800n
+meas tran p_latch avg w_latch from=400n to=800n
+meas tran p_sup avg w_sup from=400n to=800n
+meas tran p_refs avg w_refs from=400n to=800n
 let total = (p_sup + p_refs) * 1e6
 let csa = p_csa * 1e6
 let dac = p_dac * 1e6
