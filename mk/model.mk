@@ -1,20 +1,17 @@
 # Model of the channel and its s-curve
 
 SCURVE_VVP := $(COSIM_DIR)/scurve_cosim.vvp
-SCURVE_LATCH_VVP := $(COSIM_DIR)/scurve_latch_cosim.vvp
 SCURVE_OUT := build/scurve
 
 .PHONY: model-cosim scurve
 
-# Compile the calibration logic with the charge bisection, and the latch search, for d_cosim
+# Compile the calibration logic with the charge bisection for d_cosim
 model-cosim: icarus-tools
 	@mkdir -p $(COSIM_DIR)
 	@echo "compiling $(SCURVE_VVP)"
 	$(IVERILOG) $(CAL_FLAGS) -s scurve_cosim -o $(SCURVE_VVP) $(CAL_RTL) rtl/segcal_cal_cosim.sv benches/scurve_cosim.sv
-	@echo "compiling $(SCURVE_LATCH_VVP)"
-	$(IVERILOG) $(CAL_FLAGS) -s scurve_latch_cosim -o $(SCURVE_LATCH_VVP) benches/trip_search.sv benches/scurve_latch_cosim.sv
 
-# Fit the model at each corner against the channel's bisected threshold
+# Fit the model at each corner from the sign-off decks, against the channel's bisected threshold
 # The parameters are copied to model/params and the s-curves plotted.
 scurve: tools all
 	@echo "running the s-curve bench at tt, ss and ff in $(SCURVE_OUT)"

@@ -19,19 +19,7 @@ from scripts.runlog import MEASURED, figures_in
 
 # Detector and threshold
 CDET = "200f"
-PULSE_FC = 2.0
 THRESHOLD_CODE = 4
-
-# Trial timing of the bisection, set by RESET and WAIT of the sequencer in benches/scurve_cosim.sv
-# The front-end deck repeats it, so that its gain and pedestal are read at the
-# bisection's decision time.
-PERIOD_NS = 10.0
-RESET_PERIODS = 4
-WAIT_PERIODS = 5
-PULSE_DELAY_NS = PERIOD_NS
-DECISION_NS = PULSE_DELAY_NS + (WAIT_PERIODS - 0.5) * PERIOD_NS
-RESET_NS = DECISION_NS + 0.5 * PERIOD_NS
-FRONT_RELEASES_NS = (40.0, 40.0 + RESET_NS + RESET_PERIODS * PERIOD_NS)
 
 # Charge bisection, 1.0 to 3.54 fC about the 2 fC that code 4 is set for
 CHARGE_BITS = 7
@@ -39,16 +27,10 @@ CHARGE_STEP_FC = 0.02
 CHARGE_BASE_FC = 1.0
 CHARGE_TOLERANCE_FC = 0.01
 
-# Latch searches: banks empty, one unit on p, full code on p
-# Each search has 7 bits; level = centre + lsb * (code - 64) at the follower inputs, where the
-# amplifier output and the DAC meet the channel.
-# The latch deck's start pulses and trim steps fall between the ends given here.
-LATCH_MIDDLE = 64
-LATCH_SEARCHES = [
-    {"name": "empty", "code": 0, "lsb": 20e-6, "centre": 0.34e-3, "end_ns": 221.0},
-    {"name": "one", "code": 1, "lsb": 20e-6, "centre": 0.34e-3, "end_ns": 441.0},
-    {"name": "full", "code": segcal.FULL_CODE, "lsb": 0.4e-3, "centre": 27e-3, "end_ns": 661.0},
-]
+# Sign-off decks that give the model its block figures, with the settings of its channel deck
+BLOCK_DECKS = {"gain": {"cdet": CDET}, "noise": {"cdet": CDET}, "dac": {}, "latch": {}, "range": {}}
+INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 
 FAILURE = re.compile(
     r"^\s*error|timestep too small|too many iterations|simulation\(s\) aborted|no such vector|cannot open", re.IGNORECASE
@@ -80,23 +62,8 @@ CHANNEL_VECTORS = (
 
 
 def timing_include(folder):
-    """The bisection's timing and the latch searches, for the plain decks in benches/."""
-    release_a, release_b = FRONT_RELEASES_NS
-    empty, one, full = LATCH_SEARCHES
-    values = {
-        "q": f"{PULSE_FC}f",
-        "release_a": f"{release_a}n",
-        "reset_b": f"{release_a + RESET_NS}n",
-        "release_b": f"{release_b}n",
-        "pulse_b": f"{release_b + PULSE_DELAY_NS}n",
-        "front_stop": f"{release_b + RESET_NS}n",
-        "lsb_one": f"{one['lsb']}",
-        "centre_one": f"{one['centre']}",
-        "lsb_full": f"{full['lsb']}",
-        "centre_full": f"{full['centre']}",
-        "qstep": f"{CHARGE_STEP_FC}f",
-        "qbase": f"{CHARGE_BASE_FC}f",
-    }
+    """The charge steps of the bisection, for the channel deck."""
+    values = {"qstep": f"{CHARGE_STEP_FC}f", "qbase": f"{CHARGE_BASE_FC}f"}
     lines = ["* Segcal s-curve bench timing, written by scripts/scurve.py"]
     lines += [f".param {name}={value}" for name, value in values.items()]
     (folder / "scurve_timing.inc").write_text("\n".join(lines) + "\n")
@@ -179,53 +146,50 @@ value_at = results.value_at
 # Block figures
 
 
-def front_figures(table, charge_fc=PULSE_FC):
-    """Gain and pedestal at amp_out, and the follower gain, from the two trials of the front-end deck."""
-    release_a, release_b = FRONT_RELEASES_NS
-    amp = lambda time: value_at(table, "v(amp_out)", time)  # noqa: E731
-    latch = lambda time: value_at(table, "v(sfp)", time) - value_at(table, "v(sfn)", time)  # noqa: E731
-    dac = lambda time: value_at(table, "v(dac_out)", time)  # noqa: E731
-
-    decision_a, decision_b = release_a + DECISION_NS, release_b + DECISION_NS
-    pedestal_mv = (amp(decision_a) - amp(release_a - 0.5)) * 1e3
-    signal_mv = (amp(decision_b) - amp(release_b - 0.5)) * 1e3 - pedestal_mv
-    gain = signal_mv / charge_fc
-    step_in = (amp(decision_b) - dac(decision_b)) - (amp(decision_a) - dac(decision_a))
-    step_out = latch(decision_b) - latch(decision_a)
-    if gain <= 0 or step_in <= 0:
-        raise ValueError(f"the pulse moved amp_out by {signal_mv:.4f} mV; a charge gain must be positive")
-    follower = step_out / step_in
-    if follower <= 0:
-        raise ValueError(f"the follower gain came out at {follower:.4f}; it must be positive")
-    return {"gain_mv_per_fc": gain, "pedestal_mv": pedestal_mv, "follower_gain": follower}
+def deck_lines(path, settings):
+    """Lines of a sign-off deck or include, with its includes inlined and its settings applied."""
+    lines = []
+    for line in path.read_text().splitlines():
+        include = INCLUDE.match(line.strip())
+        param = PARAM.match(line.strip())
+        if include:
+            target = (path.parent / include[1]).resolve()
+            # Leave out the cells, which the run's netlist holds
+            if target.parent != ROOT / "cells":
+                lines += deck_lines(target, settings)
+            continue
+        if param and param[1] in settings:
+            line = f".param {param[1]}={settings[param[1]]}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
 
 
-def dac_step_mv(table, code=THRESHOLD_CODE):
-    """DAC step from code 0 (before 10 ns) and code 4 (at the end)."""
-    start = value_at(table, "v(dac_out)", 9.5)
-    end = value_at(table, "v(dac_out)", table["time"][-1] * 1e9)
-    step = (end - start) * 1e3 / code
-    if step <= 0:
-        raise ValueError(f"the DAC step came out at {step:.4f} mV; code 4 must lie above code 0")
-    return step
+def block_deck(folder, name, settings):
+    """benches/NAME.sp as a deck of this run, on the kit and the netlist that sign-off gave it."""
+    source = BENCHES / f"{name}.sp"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    body = deck_lines(source, settings)[1:]
+    deck = folder / f"{name}.sp"
+    title = f"Segcal model block from benches/{name}.sp"
+    deck.write_text("\n".join([title, ".include signoff_header.spice", ".include signoff_netlist.spice", *body]) + "\n")
+    return deck
+
+
+def block_figures(folder, name):
+    """Run one sign-off deck and return what it printed."""
+    lines, spent = run_deck(folder, name, deck=block_deck(folder, name, BLOCK_DECKS[name]))
+    return figures_in(lines, MEASURED), spent
+
+
+def figure(values, name, deck):
+    if not math.isfinite(values.get(name, math.nan)):
+        raise BenchError(f"benches/{deck}.sp printed no number for {name}")
+    return values[name]
 
 
 def digital_code(table, prefix, bits, time_ns, threshold=0.5):
     return sum(1 << k for k in range(bits) if value_at(table, f"v({prefix}{k})", time_ns) > threshold)
-
-
-def latch_trips_mv(table):
-    """Trip of each latch search at the latch input, one search code above the last that did not flag."""
-    trips = {}
-    top = 2 * LATCH_MIDDLE - 1
-    for search in LATCH_SEARCHES:
-        if value_at(table, "v(search_busy)", search["end_ns"]) > 0.5:
-            raise ValueError(f"the latch search with bank code {search['code']} did not finish")
-        code = digital_code(table, "code", 7, search["end_ns"])
-        if code in (0, top):
-            raise ValueError(f"the trip with bank code {search['code']} lies outside its search's span (code {code})")
-        trips[search["name"]] = (search["centre"] + (code + 1 - LATCH_MIDDLE) * search["lsb"]) * 1e3
-    return trips
 
 
 def bank_law(step_mv, full_mv, full_units=segcal.units(segcal.FULL_CODE)):
@@ -349,37 +313,36 @@ def main():
     spent = 0.0
     figures = {}
 
-    # Gain, pedestal and follower gain
-    _, cpu = run_deck(folder, "front")
+    # Gain and pedestal from the gain deck at the channel's pad
+    gain, cpu = block_figures(folder, "gain")
     spent += cpu
-    front = front_figures(read_table(folder / "front.txt", ["v(amp_out)", "v(sfp)", "v(sfn)", "v(dac_out)"]))
+    # The gain deck gives the pedestal as charge on the 400 fF feedback capacitor.
+    front = {"gain_mv_per_fc": figure(gain, "gain_mv_per_fc", "gain"), "pedestal_mv": figure(gain, "pedestal_fc", "gain") / 0.4}
     figures.update(front)
     if gain_only:
         figures["cpu_s"] = spent
         print_figures(figures)
         return
 
-    # Noise at the latch input
-    lines, cpu = run_deck(folder, "noise")
+    # Follower gain, trim step and bank law, referred to amp_out
+    latch, cpu = block_figures(folder, "latch")
     spent += cpu
-    values = figures_in(lines, MEASURED)
-    if not values.get("onoise_total", math.nan) > 0:
-        raise BenchError(f"noise.sp printed no positive onoise_total; see {folder / 'noise.log'}")
-    noise_mv = values["onoise_total"] * 1e3 / front["follower_gain"]
-
-    # Threshold DAC step
-    _, cpu = run_deck(folder, "dac")
+    follower = figure(latch, "follower_gain", "latch")
+    step_amp = figure(latch, "step_p_mv", "latch") / follower
+    trim_range, cpu = block_figures(folder, "range")
     spent += cpu
-    step_dac = dac_step_mv(read_table(folder / "dac.txt", ["v(dac_out)"]))
-
-    # Trim step and bank law at the latch, referred to amp_out
-    link_logic(folder, "scurve_latch_cosim.vvp")
-    _, cpu = run_deck(folder, "latch")
-    spent += cpu
-    trips = latch_trips_mv(read_table(folder / "latch.txt", ["v(search_busy)"] + [f"v(code{k})" for k in range(7)]))
-    step_amp = trips["one"] - trips["empty"]
-    full_amp = trips["full"] - trips["empty"]
+    full_amp = figure(trim_range, "range_p_mv", "range")
     unit_ratio = bank_law(step_amp, full_amp)
+
+    # Noise at the latch input, referred to amp_out
+    noise, cpu = block_figures(folder, "noise")
+    spent += cpu
+    noise_mv = figure(noise, "enc_fc", "noise") * figure(noise, "latch_gain_mv_per_fc", "noise") / follower
+
+    # Threshold DAC step, from code 0 to code 4 as the channel uses it
+    dac, cpu = block_figures(folder, "dac")
+    spent += cpu
+    step_dac = figure(dac, "code4_mv", "dac") / THRESHOLD_CODE
 
     params = segcal.check_params(
         {
@@ -388,7 +351,7 @@ def main():
             "temp_c": temp,
             "gain_mv_per_fc": front["gain_mv_per_fc"],
             "pedestal_mv": front["pedestal_mv"],
-            "follower_gain": front["follower_gain"],
+            "follower_gain": follower,
             "dac_step_mv": step_dac,
             "trim_step_mv": step_amp,
             "unit_ratio": unit_ratio,

@@ -192,77 +192,40 @@ def test_failed_ngspice_run_raises(tmp_path):
             scurve.run_deck(tmp_path, name, deck=deck)
 
 
-def front_table(gain=2.5, pedestal_mv=0.1, follower=0.9, charge_fc=2.0):
-    """Two trials of the front-end deck with a settled response at each release."""
-    time = np.arange(0.0, 200.05, 0.05)
-    amp = np.full_like(time, 0.35)
-    released = ((time >= 40.1) & (time < 100.0)) | (time >= 140.1)
-    amp[released] += pedestal_mv * 1e-3
-    amp[time >= 151.0] += gain * charge_fc * 1e-3
-    dac = np.full_like(time, 0.3498)
-    return {
-        "time": time * 1e-9,
-        "v(amp_out)": amp,
-        "v(dac_out)": dac,
-        "v(sfp)": 0.85 + follower * (amp - 0.35),
-        "v(sfn)": 0.85 + follower * (dac - 0.35),
-    }
+def test_block_deck_inlines_includes_and_takes_settings(tmp_path, monkeypatch):
+    print("writing a block deck from a sign-off deck with an include")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "part.inc").write_text('Vs s 0 1\n.model m d_cosim sim_args=["$ROOT/build/x.vvp"]\n')
+    (benches / "block.sp").write_text("Segcal test block\n.param cdet=100f\n.param other=1\n.include part.inc\n"
+                                      f".include {scurve.ROOT}/cells/segcal_follower.spice\n.end\n")
+    monkeypatch.setattr(scurve, "BENCHES", benches)
+    deck = scurve.block_deck(tmp_path, "block", {"cdet": "200f"})
+    lines = deck.read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[:3] == ["Segcal model block from benches/block.sp", ".include signoff_header.spice", ".include signoff_netlist.spice"]
+    assert ".param cdet=200f" in lines and ".param other=1" in lines
+    assert "Vs s 0 1" in lines
+    assert f'.model m d_cosim sim_args=["{scurve.ROOT}/build/x.vvp"]' in lines
+    assert not any("segcal_follower" in line or "$ROOT" in line for line in lines)
 
 
-def test_front_figures_known_answer():
-    figures = scurve.front_figures(front_table())
-    print(figures)
-    assert figures["gain_mv_per_fc"] == pytest.approx(2.5, rel=1e-6)
-    assert figures["pedestal_mv"] == pytest.approx(0.1, rel=1e-6)
-    assert figures["follower_gain"] == pytest.approx(0.9, rel=1e-6)
-    negative = scurve.front_figures(front_table(pedestal_mv=-0.2))
-    assert negative["pedestal_mv"] == pytest.approx(-0.2, rel=1e-6)
-    with pytest.raises(ValueError, match="positive"):
-        scurve.front_figures(front_table(gain=-2.5))
-    with pytest.raises(ValueError, match="positive"):
-        scurve.front_figures(front_table(follower=-0.9))
+def test_block_decks_are_the_signoff_decks(tmp_path):
+    print("writing the model's block decks from benches/")
+    for name, settings in scurve.BLOCK_DECKS.items():
+        text = scurve.block_deck(tmp_path, name, settings).read_text()
+        source = (scurve.BENCHES / f"{name}.sp").read_text().splitlines()
+        assert source[-1].strip() in text.splitlines()
+        assert ".include" not in text.replace(".include signoff_header.spice", "").replace(".include signoff_netlist.spice", "")
+    assert ".param cdet=200f" in (tmp_path / "gain.sp").read_text()
+    for name in ("front", "dac", "latch", "noise"):
+        assert not (scurve.BENCHES / f"scurve_{name}.sp").exists()
 
 
-def test_front_figures_refuse_a_short_run():
-    table = {name: values[:2000] for name, values in front_table().items()}
-    with pytest.raises(ValueError, match="outside the run"):
-        scurve.front_figures(table)
-
-
-def test_dac_step_known_answer():
-    time = np.arange(0.0, 200.1, 0.1)
-    out = np.where(time < 10.0, 0.35, 0.355)
-    assert scurve.dac_step_mv({"time": time * 1e-9, "v(dac_out)": out}) == pytest.approx(1.25)
-    with pytest.raises(ValueError):
-        scurve.dac_step_mv({"time": time * 1e-9, "v(dac_out)": 0.70 - out})
-
-
-def latch_table(codes, busy_at=None):
-    time = np.arange(0.0, 665.0, 0.5)
-    table = {"time": time * 1e-9, "v(search_busy)": np.zeros_like(time)}
-    bits = np.zeros((7, time.size))
-    for search, code in zip(scurve.LATCH_SEARCHES, codes):
-        start = search["end_ns"] - 215.0
-        held = (time >= start) & (time <= search["end_ns"] + 1.0)
-        for k in range(7):
-            bits[k, held] = (code >> k) & 1
-    for k in range(7):
-        table[f"v(code{k})"] = bits[k]
-    if busy_at is not None:
-        table["v(search_busy)"][np.abs(time - busy_at) < 2.0] = 1.0
-    return table
-
-
-def test_latch_trips_known_answer():
-    trips = scurve.latch_trips_mv(latch_table([50, 88, 100]))
-    assert trips["empty"] == pytest.approx(0.34 + (50 + 1 - 64) * 0.02)
-    assert trips["one"] - trips["empty"] == pytest.approx(38 * 0.02)
-    assert trips["full"] == pytest.approx(27.0 + (100 + 1 - 64) * 0.4)
-    for codes in ([0, 88, 100], [50, 127, 100]):
-        with pytest.raises(ValueError, match="outside"):
-            scurve.latch_trips_mv(latch_table(codes))
-    with pytest.raises(ValueError, match="did not finish"):
-        scurve.latch_trips_mv(latch_table([50, 88, 100], busy_at=441.0))
+def test_missing_block_figure_is_named():
+    assert scurve.figure({"gain_mv_per_fc": 2.5}, "gain_mv_per_fc", "gain") == 2.5
+    with pytest.raises(scurve.BenchError, match="benches/latch.sp printed no number for step_p_mv"):
+        scurve.figure({"step_p_mv": float("nan")}, "step_p_mv", "latch")
 
 
 def test_bank_law_recovers_its_ratio():

@@ -22,22 +22,20 @@ You load the parameters of a corner with `from model import segcal` and `segcal.
 
 ## Parameters
 
-Each corner has one file in `model/params`, written by `make scurve` with a `generated_by` key that names the command, the run folder and its time. Every block deck includes the sign-off header and netlist of its corner, so the latch is its extraction and the other blocks are schematics.
+Each corner has one file in `model/params`, written by `make scurve` with a `generated_by` key that names the command, the run folder and its time. The block figures come from the sign-off decks themselves (`benches/gain.sp`, `noise.sp`, `dac.sp`, `latch.sp` and `range.sp`). The bench writes each deck into its run folder with its includes inlined, the sign-off header and netlist of its corner in place of the deck's own cells, and the pad at 200 fF as in the channel deck, then reads the figures that the deck prints. The latch is therefore its extraction and the other blocks are schematics, exactly as in the sign-off rows.
 
-| Key | Meaning | Block run |
+| Key | Meaning | Sign-off deck and figure |
 |---|---|---|
 | corner, vdd, temp_c | where the block runs were made | |
-| gain_mv_per_fc | charge gain at amp_out | front end with the followers and latch as load, 200 fF, a 2 fC pulse |
-| pedestal_mv | step of amp_out when the reset switch opens, positive up | the same deck, a release without a pulse |
-| follower_gain | d(sfp - sfn) / d(amp_out - dac_out) | the same deck, from the pulse |
-| dac_step_mv | (dac_out at code 4 - dac_out at code 0) / 4 | DAC loaded by the follower pair |
-| trim_step_mv | one unit from an empty bank, at the latch input divided by follower_gain | latch alone, bench searches |
-| unit_ratio | Cu/C0 of the bank law, fitted so that the law meets the measured shift at code 63, 56 units | the same latch deck |
-| noise_mv | .noise of v(sfp, sfn) from 100 kHz to 1 GHz, divided by follower_gain | front end, 200 fF, reset open, DC point held by a 1 GH inductor |
+| gain_mv_per_fc | charge gain at amp_out | gain, gain_mv_per_fc (a 10 fC pulse at 200 fF, read 40 ns after it) |
+| pedestal_mv | step of amp_out when the reset switch opens, positive up | gain, pedestal_fc divided by the 400 fF feedback capacitor |
+| follower_gain | d(sfp - sfn) / d(amp_out - dac_out) | latch, follower_gain |
+| dac_step_mv | (dac_out at code 4 - dac_out at code 0) / 4 | dac, code4_mv / 4 |
+| trim_step_mv | one unit from an empty bank on p, referred to amp_out | latch, step_p_mv / follower_gain |
+| unit_ratio | Cu/C0 of the bank law, fitted so that the law meets the measured shift at code 63, 56 units | range, range_p_mv |
+| noise_mv | noise at the latch input, referred to amp_out | noise, enc_fc times latch_gain_mv_per_fc, divided by follower_gain |
 
-The front-end deck releases the amplifier twice with the edges of the bisection, once without and once with the pulse, and reads amp_out 55 ns after each release, the bisection's decision time. Gain and pedestal are therefore taken at the moment the latch decides. The amplifier has settled to within 0.2% of its final step by then.
-
-The latch deck drives one latch through the follower pair, whose inputs it feeds through 1 kOhm, and runs one 7-bit search of `benches/trip_search.sv` three times at the follower inputs, so that its trips are referred to amp_out: with empty banks (20 uV steps), with one unit on bank p (20 uV steps) and with code 63 on bank p (0.4 mV steps). latch_step_mv, the step at the latch input, is trim_step_mv times the follower gain. Each trip is one search code above the last code that did not flag, and a trip at either end of a span stops the bench.
+Note that the gain deck reads amp_out 40 ns after a 10 fC pulse, while the bisection decides about 55 ns after each release on pulses near 2 fC. At tt both give 2.4824 mV/fC (the gain deck through the bench, and the former front-end deck that repeated the bisection's edges). The latch deck resolves its trips to 40 uV at the follower inputs, against 20 uV in the former latch deck, so trim_step_mv is known to about 0.04 mV.
 
 ## Transistor threshold
 
@@ -79,7 +77,7 @@ From the scurve runs of `signoff run signoff/segcal.toml -j 5` of 2026-12-23, 15
 
 The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.76, 0.72 and 0.78 mV on trim_p), and the error can reach trim_step / (2 gain), 0.14 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
 
-The CPU time of the bench divides into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 500 CPU s (`/usr/bin/time make scurve JOBS=2`). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
+The CPU time of the bench, before it took its block figures from the sign-off decks, divided into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 500 CPU s (`/usr/bin/time make scurve JOBS=2`). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
 
 The ss channel run of that folder was rerun by hand with its inner nodes saved. Calibration ran two searches, both with a flagged sign decision, and ended at 170 ns with both banks at code 0, so the side is trim_p. The first release came at 220 ns, and dac_out had settled at code 4 by the first deciding edge at 275 ns. amp_out stood at 350.111 mV before every release, within 1 uV from trial to trial. The trials went 2.28 (hit), 1.64, 1.96, 2.12 (no hit), 2.20 (hit), 2.16 (no hit) and 2.18 fC (hit), so the threshold lies between 2.16 and 2.18 fC. At those two charges sfp - sfn stood at +0.020 and +0.059 mV at the deciding edge. At 2.18 fC the latch and its SR latch took 4.15 ns from the edge to flag, against the 5 ns after which the sequencer and the calibration logic read hit. The DAC step at the clock edge, where the latch samples it, was 0.02 mV below its mean at ss, because the clocked latch kicks sfp, sfn and the nodes behind them every cycle.
 
@@ -91,12 +89,12 @@ You fit the model at the three corners, copy the parameters to `model/params` an
 make scurve
 ```
 
-It takes about 500 CPU s and 6 minutes with `JOBS=2`. The bench alone runs at one corner with `signoff sim signoff/segcal.toml scurve --corner ss --samples 0 --out build/scurve_ss`. With `--at blocks_only=1` it stops after the block fit and writes `params.json`, and with `--at gain_only=1` it runs the front-end deck alone. Any failed simulation, unread file or result outside its span stops the bench with a message and a non-zero exit.
+It takes about 500 CPU s and 6 minutes with `JOBS=2`. The bench alone runs at one corner with `signoff sim signoff/segcal.toml scurve --corner ss --samples 0 --out build/scurve_ss`. With `--at blocks_only=1` it stops after the block fit and writes `params.json`, and with `--at gain_only=1` it runs the gain deck alone. Any failed simulation, unread file or result outside its span stops the bench with a message and a non-zero exit.
 
-`tests/test_model.py` checks the equations against hand-computed and integrated cases, the readers against known and garbled inputs, the sequencer in Icarus (`tests/cases/scurve_sequencer_tb.sv`), and the planted fault of the feedback capacitor. That fault test runs the front-end deck on a patched copy of the project and on a clean one, and requires the gain to fall by the ratio of the two capacitors (1.259) within 3% and the model's 50% point to rise by the same ratio within 5%. The whole file takes about 15 CPU s, nearly all of it in that test.
+`tests/test_model.py` checks the equations against hand-computed and integrated cases, the readers against known and garbled inputs, the sequencer in Icarus (`tests/cases/scurve_sequencer_tb.sv`), and the planted fault of the feedback capacitor. That fault test runs the gain deck on a patched copy of the project and on a clean one, and requires the gain to fall by the ratio of the two capacitors (1.259) within 3% and the model's 50% point to rise by the same ratio within 5%. The whole file takes about 15 CPU s, nearly all of it in that test.
 
 ![S-curves](plots/scurve.png)
 
 ## What the model leaves out
 
-The bank law is fitted at codes 1 and 63 only. The drawn bank's units do not all weigh the same (see the note "Carries of the drawn trim banks exceeded one step"), so the step between two codes inside the bank can differ from the law by up to about a tenth of a step at a carry, and the fitted unit_ratio (0.0033 to 0.0040) absorbs the rest. The noise is an estimate from .noise, since ngspice has no periodic noise analysis and the transient bisection is noiseless. The DAC deck runs without a clock, so it gives the mean DAC step and misses the 0.02 to 0.03 mV by which the step at the clock edge differs (0.01 fC).
+The bank law is fitted at codes 1 and 63 only. The drawn bank's units do not all weigh the same (see the note "Carries of the drawn trim banks exceeded one step"), so the step between two codes inside the bank can differ from the law by up to about a tenth of a step at a carry, and the fitted unit_ratio (0.0033 to 0.0040) absorbs the rest. The noise is an estimate from .noise, since ngspice has no periodic noise analysis and the transient bisection is noiseless. The DAC deck runs without a clock, so it gives the static DAC step and misses the 0.02 to 0.03 mV by which the step at the clock edge differs (0.01 fC).
