@@ -36,7 +36,7 @@ The overshoot after 120 fC is now 0.002% at ss and 0.6% at ff. When the array co
 
 Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 from vbnc was tried and dropped, because it also lowered the current of XMP1 and with it the folding nodes to 0.15 V at ff.
 
-The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23):
+The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The figures before are from the same commands on the cell before this change, on the same machine, except the gain rows, which are from the note "Charge amplifier: NMOS cascode headroom at the reset level".
 
 | Row | Point | Now | Before |
 |---|---|---|---|
@@ -47,9 +47,10 @@ The other rows of the amplifier with the cell as it now stands, from `signoff si
 | noise | tt and ff, 85 C, 300 fF | 0.139 and 0.133 fC | 0.131 and 0.125 fC |
 | gain | 12 points | 2.2562 to 2.7562 mV/fC | 2.2571 to 2.7565 mV/fC |
 | gain_wired | 12 points | 2.2285 to 2.7225 mV/fC | 2.2294 to 2.7227 mV/fC |
-| latency | ss, 85 C, 300 fF | 20.86 ns | 21.09 ns |
-| latency_trimmed | ss, 85 C, 300 fF, vlo_shift 17m | 22.14 ns | 22.52 ns |
-| power | tt | 234.3 uW, amplifier 93.7 uW | 210.7 uW, amplifier 70.4 uW |
+| latency | ss, 85 C, 300 fF, the worst of 12 points (16.54 to 20.86 ns) | 20.86 ns | 21.63 ns |
+| latency_trimmed | ss, 85 C, 300 fF, vlo_shift 17m | 22.14 ns, trim_n code 22 | 22.53 ns, trim_n code 23 |
+| latency_trimmed | ss, 0 C, 300 fF, vlo_shift 17m | 20.70 ns, trim_n code 24 | not run |
+| power | tt | 234.3 uW, amplifier 93.7 uW | 211.0 uW, amplifier 70.4 uW |
 | inl (stretch) | 12 points of the lock | at most 0.005% | 2.98% at ss, 85 C, 300 fF |
 
 The open-loop gain at both levels, with the other corners and temperatures (the loop bench, 300 fF):
