@@ -42,7 +42,7 @@ The other rows of the amplifier with the cell as it now stands, from `signoff si
 |---|---|---|---|
 | open_loop_gain | ss, 85 C | 65.1 dB | 66.8 dB |
 | open_loop_gain_high | ss, 85 C, amp_out 0.624 V | 62.8 dB | 64.6 dB |
-| phase_margin, worst of 100 and 300 fF and both temperatures at three corners | ff, 0 C, 100 fF | 67.6 deg | 63.1 deg |
+| phase_margin and phase_margin_reset, 18 points (67.6 to 72.7 deg) | ff, 0 C, 100 fF | 67.6 deg | 63.1 deg |
 | noise | ss, 85 C, 300 fF | 0.147 fC | 0.138 fC |
 | noise | tt and ff, 85 C, 300 fF | 0.139 and 0.133 fC | 0.131 and 0.125 fC |
 | gain | 12 points | 2.2562 to 2.7562 mV/fC | 2.2571 to 2.7565 mV/fC |
