@@ -34,7 +34,7 @@ The figures below are from `signoff sim signoff/segcal.toml settle --corner C --
 
 The overshoot after 120 fC is now 0.002% at ss and 0.6% at ff. When the array connects, amp_out falls to 0.48 V and returns as a single exponential with a time constant of about 17 ns at ss, 85 C, 300 fF, set by the loop with 1.6 pF on amp_out. The dip and the slewing after it last about 10 ns, so the array case is limited by the loop's bandwidth and not by the output current.
 
-Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 from vbnc was tried and dropped, because it also lowered the current of XMP1 and with it the folding nodes to 0.15 V at ff.
+Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 with its gate on vbnc was tried and dropped. With 32/0.5 um it held XMB1 between 4.7 and 5.0 uA, but the tail still ranged from 0.84 to 0.90 of the sink current over the corners through the drain voltage of XMTAIL, the tail fell to 23.7 uA at ss and 85 C, where the noise row has no room for less gm, and the lower current in XMP1 took the folding nodes down to 0.15 V at ff.
 
 The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The figures before are from the same commands on the cell before this change, on the same machine, except the gain rows, which are from the note "Charge amplifier: NMOS cascode headroom at the reset level".
 
