@@ -15,9 +15,9 @@
 | XRBN | 32 kOhm | 36 kOhm | fold1 near 0.20 V, so that XMS1 has 17 mV of headroom |
 | XRBP | 40 kOhm | 36 kOhm | moves 20 mV from XMP8 to XMP10 at the top of the range |
 
-A bound on the pair or a clamp on vgc alone was not used, because either leaves the 5.7 uA of the old output branch, and the gain at the top of the range fell below 60 dB when only the sinks were widened (57.6 dB with the old PMOS sizes, `signoff sim signoff/segcal.toml loop --corner ss --at temp=85 --at cdet=300f --samples 0`).
+A bound on the pair or a clamp on vgc alone was not used, because either leaves the 5.7 uA of the old output branch, and the gain at the top of the range fell below 60 dB when only the sinks were widened (57.6 dB with the PMOS devices widened only in proportion to their current, `signoff sim signoff/segcal.toml loop --corner ss --at temp=85 --at cdet=300f --samples 0`).
 
-**After.** The settling bench (settle.sp) releases the reset at 20 ns and draws a 10 ns pulse from the pad that ends at 61 ns. It compares amp_out 50 ns after the pulse with its value 400 ns later and subtracts the same difference from a run without a pulse, which removes the drift of the reset switch's leakage. A third case stands in for the charge ADC. 512 cap_cmim units of 1.15 um (about 1.1 pF) have their top plates on vcm (0.85 V through 50 Ohm) and their bottom plates at vlo, and 20 ns after the pulse the bottom plates leave vlo and meet amp_out through a transmission gate of kit devices (4/0.13 and 8/0.13 um). amp_out is then read 150 ns after the connection against its value 400 ns later, less the drift of the same connection without a pulse. The rows hold at ss, 85 C, 300 fF and at ff, 0 C, 100 fF. A run costs 24 CPU s at ss and 23 CPU s at ff. A reltol of 1e-3 saved only 4% and a print step of 0.2 ns in place of 1 ns moved no figure by more than 2 uV, so both stay at their defaults.
+**After.** The bench settle releases the reset at 20 ns and draws a 10 ns pulse from the pad that ends at 61 ns. It compares amp_out 50 ns after the pulse with its value 400 ns later and subtracts the same difference from a run without a pulse, which removes the drift of the reset switch's leakage. A third case stands in for the charge ADC. 512 cap_cmim units of 1.15 um (about 1.1 pF) have their top plates on vcm (0.85 V through 50 Ohm) and their bottom plates at vlo, and 20 ns after the pulse the bottom plates leave vlo and meet amp_out through a transmission gate of kit devices (4/0.13 and 8/0.13 um). amp_out is then read 150 ns after the connection against its value 400 ns later, less the drift of the same connection without a pulse. The rows hold at ss, 85 C, 300 fF and at ff, 0 C, 100 fF. A run costs 24 CPU s at ss and 23 CPU s at ff. A reltol of 1e-3 saved only 4% and a print step of 0.2 ns in place of 1 ns moved no figure by more than 2 uV, so the deck keeps the configuration's reltol and a 1 ns step.
 
 The figures below are from `signoff sim signoff/segcal.toml settle --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The 150 fC rows are reruns of the same run folders with qin set to 150f and the current of XMC1 saved.
 
