@@ -15,9 +15,9 @@
 | XRBN | 32 kOhm | 36 kOhm | fold1 near 0.20 V, so that XMS1 has 17 mV of headroom |
 | XRBP | 40 kOhm | 36 kOhm | moves 20 mV from XMP8 to XMP10 at the top of the range |
 
-A bound on the pair or a clamp on vgc alone was not used, because either leaves the 5.7 uA of the old output branch, and the gain at the top of the range fell below 60 dB when only the sinks were widened (57.6 dB with the old PMOS sizes, `signoff sim signoff/segcal.toml loop --corner ss --at temp=85 --at cdet=300f --samples 0`).
+A bound on the pair or a clamp on vgc alone was not used, because either leaves the 5.7 uA of the old output branch, and the gain at the top of the range fell below 60 dB when only the sinks were widened (57.6 dB with the PMOS devices widened only in proportion to their current, `signoff sim signoff/segcal.toml loop --corner ss --at temp=85 --at cdet=300f --samples 0`).
 
-**After.** The settling bench (settle.sp) releases the reset at 20 ns and draws a 10 ns pulse from the pad that ends at 61 ns. It compares amp_out 50 ns after the pulse with its value 400 ns later and subtracts the same difference from a run without a pulse, which removes the drift of the reset switch's leakage. A third case stands in for the charge ADC. 512 cap_cmim units of 1.15 um (about 1.1 pF) have their top plates on vcm (0.85 V through 50 Ohm) and their bottom plates at vlo, and 20 ns after the pulse the bottom plates leave vlo and meet amp_out through a transmission gate of kit devices (4/0.13 and 8/0.13 um). amp_out is then read 150 ns after the connection against its value 400 ns later, less the drift of the same connection without a pulse. The rows hold at ss, 85 C, 300 fF and at ff, 0 C, 100 fF. A run costs 24 CPU s at ss and 23 CPU s at ff. A reltol of 1e-3 saved only 4% and a print step of 0.2 ns in place of 1 ns moved no figure by more than 2 uV, so both stay at their defaults.
+**After.** The bench settle releases the reset at 20 ns and draws a 10 ns pulse from the pad that ends at 61 ns. It compares amp_out 50 ns after the pulse with its value 400 ns later and subtracts the same difference from a run without a pulse, which removes the drift of the reset switch's leakage. A third case stands in for the charge ADC. 512 cap_cmim units of 1.15 um (about 1.1 pF) have their top plates on vcm (0.85 V through 50 Ohm) and their bottom plates at vlo, and 20 ns after the pulse the bottom plates leave vlo and meet amp_out through a transmission gate of kit devices (4/0.13 and 8/0.13 um). amp_out is then read 150 ns after the connection against its value 400 ns later, less the drift of the same connection without a pulse. The rows hold at ss, 85 C, 300 fF and at ff, 0 C, 100 fF. A run costs 24 CPU s at ss and 23 CPU s at ff. A reltol of 1e-3 saved only 4% and a print step of 0.2 ns in place of 1 ns moved no figure by more than 2 uV, so the deck keeps the configuration's reltol and a 1 ns step.
 
 The figures below are from `signoff sim signoff/segcal.toml settle --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The 150 fC rows are reruns of the same run folders with qin set to 150f and the current of XMC1 saved.
 
@@ -34,22 +34,23 @@ The figures below are from `signoff sim signoff/segcal.toml settle --corner C --
 
 The overshoot after 120 fC is now 0.002% at ss and 0.6% at ff. When the array connects, amp_out falls to 0.48 V and returns as a single exponential with a time constant of about 17 ns at ss, 85 C, 300 fF, set by the loop with 1.6 pF on amp_out. The dip and the slewing after it last about 10 ns, so the array case is limited by the loop's bandwidth and not by the output current.
 
-Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 from vbnc was tried and dropped, because it also lowered the current of XMP1 and with it the folding nodes to 0.15 V at ff.
+Note that the tail follows the supply and the sinks do not. At ff, 0 C and 1.32 V, XMB1 carries 6.0 uA against the 5.0 uA of XMB0, because its drain sits 0.5 V higher, and the tail reaches 30.1 uA against 28.2 uA in each sink. A 150 fC pulse there still turns XMC1 off for about 1 ns at the end of the pulse, while the booster keeps at least 1.0 uA in each branch and amp_out settles in time. A cascode on XMB1 with its gate on vbnc was tried and dropped. With 32/0.5 um it held XMB1 between 4.7 and 5.0 uA, but the tail still ranged from 0.84 to 0.90 of the sink current over the corners through the drain voltage of XMTAIL, the tail fell to 23.7 uA at ss and 85 C, where the noise row has no room for less gm, and the lower current in XMP1 took the folding nodes down to 0.15 V at ff.
 
-The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23):
+The other rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-23). The figures before are from the same commands on the cell before this change, on the same machine, except the gain rows, which are from the note "Charge amplifier: NMOS cascode headroom at the reset level".
 
 | Row | Point | Now | Before |
 |---|---|---|---|
 | open_loop_gain | ss, 85 C | 65.1 dB | 66.8 dB |
 | open_loop_gain_high | ss, 85 C, amp_out 0.624 V | 62.8 dB | 64.6 dB |
-| phase_margin, worst of 100 and 300 fF and both temperatures at three corners | ff, 0 C, 100 fF | 67.6 deg | 63.1 deg |
+| phase_margin and phase_margin_reset, 18 points (67.6 to 72.7 deg) | ff, 0 C, 100 fF | 67.6 deg | 63.1 deg |
 | noise | ss, 85 C, 300 fF | 0.147 fC | 0.138 fC |
 | noise | tt and ff, 85 C, 300 fF | 0.139 and 0.133 fC | 0.131 and 0.125 fC |
 | gain | 12 points | 2.2562 to 2.7562 mV/fC | 2.2571 to 2.7565 mV/fC |
 | gain_wired | 12 points | 2.2285 to 2.7225 mV/fC | 2.2294 to 2.7227 mV/fC |
-| latency | ss, 85 C, 300 fF | 20.86 ns | 21.09 ns |
-| latency_trimmed | ss, 85 C, 300 fF, vlo_shift 17m | 22.14 ns | 22.52 ns |
-| power | tt | 234.3 uW, amplifier 93.7 uW | 210.7 uW, amplifier 70.4 uW |
+| latency | ss, 85 C, 300 fF, the worst of 12 points (16.54 to 20.86 ns) | 20.86 ns | 21.63 ns |
+| latency_trimmed | ss, 85 C, 300 fF, vlo_shift 17m | 22.14 ns, trim_n code 22 | 22.53 ns, trim_n code 23 |
+| latency_trimmed | ss, 0 C, 300 fF, vlo_shift 17m | 20.70 ns, trim_n code 24 | not run |
+| power | tt | 234.3 uW, amplifier 93.7 uW | 211.0 uW, amplifier 70.4 uW |
 | inl (stretch) | 12 points of the lock | at most 0.005% | 2.98% at ss, 85 C, 300 fF |
 
 The open-loop gain at both levels, with the other corners and temperatures (the loop bench, 300 fF):
