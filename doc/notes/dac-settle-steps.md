@@ -26,6 +26,6 @@ The 85 ns wait before release was therefore 1.31 times the slowest step, short o
 | baseline_error_mv | 0.7 uV | ff, 85 C |
 | dac_step_mv | 1.225 mV to 1.228 mV | every corner |
 
-The string now draws about 7 uA from the references instead of 1.8 uA. Each bench reference has 50 Ohm of source resistance, so the span between vlo and vhi at the DAC shrinks by 0.7 mV and the step is 1.228 mV instead of 1.244 mV. The threshold at code 4 moves from 4.98 mV to 4.91 mV, which calibration does not remove. The noise at the latch input stays within its row at 0.138 fC (`signoff sim signoff/segcal.toml noise --corner ss --at temp=85 --at cdet=300f --samples 0 -j 1`, 2026-12-23). The channel's rows that the DAC feeds held at ss, 300 fF (hit 10 of 10, no false flag, with and without vlo 17 mV above vref; `signoff sim signoff/segcal.toml channel --corner ss --at cdet=300f --samples 0 -j 1`, 2026-12-23, 388 CPU s for both runs). The planted fault of the filter capacitor (about 5 pF) still fails dac_settle with 170 ns at ss, 0 C.
+The string now draws about 7 uA from the references instead of 1.8 uA. Each bench reference has 50 Ohm of source resistance, so the span between vlo and vhi at the DAC shrinks by 0.7 mV and the step is 1.228 mV instead of 1.244 mV. The threshold at code 4 moves from 4.98 mV to 4.91 mV, which calibration does not remove. The noise at the latch input stays within its row at 0.138 fC (`signoff sim signoff/segcal.toml noise --corner ss --at temp=85 --at cdet=300f --samples 0 -j 1`, 2026-12-23). The channel's rows that the DAC feeds held at ss, 300 fF (hit 10 of 10, no false flag, with and without vlo 17 mV above vref; `signoff sim signoff/segcal.toml channel --corner ss --at cdet=300f --samples 0 -j 1`, 2026-12-23, 388 CPU s for both runs) and at ff, 100 fF, where the threshold is lowest against the noise (`--corner ff --at cdet=100f`, 319 CPU s). The planted fault of the filter capacitor (about 5 pF) still fails dac_settle with 170 ns at ss, 0 C.
 
 One dac run costs about 7 CPU s, and the six runs of the row 42 CPU s, against 40 CPU s before the step 0 to 25 was added.
