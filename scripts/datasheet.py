@@ -43,9 +43,10 @@ NETLIST = {
     "range": "latch extracted",
     "memory": "latch extracted",
     "latch": "latch extracted",
+    "decision": "latch extracted",
     "logic": "RTL in Icarus",
     "flow": "routed standard cells",
-    "scurve": "model, fitted from block runs; channel with the latch extracted",
+    "scurve": "model, fitted from the sign-off decks; channel with the latch extracted",
 }
 
 
