@@ -7,6 +7,8 @@
 | ss, 85 C, 0.1 mV past the trip | 34.13 mV | 5.008 ns |
 | ss, 0 C, 0.1 mV past the trip | 32.91 mV | 4.63 ns |
 | ss, 85 C, 11 mV past the trip (rerun by hand) | | 4.15 ns |
+| tt, 85 C, 0.1 mV past the trip (`--corner tt,ff`) | 36.05 mV | 3.29 ns |
+| ff, 85 C, 0.1 mV past the trip (`--corner tt,ff`) | 36.84 mV | 2.42 ns |
 
 In the rerun of the ss, 85 C case with the latch's inner nodes saved, outp crosses half supply 4.17 ns after the edge, setp falls 0.54 ns later and hit crosses half supply 0.29 ns after that, 35 ps before the clock falls at the latch. The decision is made in the evaluation phase and is not an effect of the precharge.
 
