@@ -22,6 +22,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.3
 
 # Floorplan
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_clock_delay.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -30,9 +30,10 @@ set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y [get_ports hit]
 # the settling of its trim switches are quoted against clk at the port, not against
 # the registers' own clock tree.
 # hit rises 5.01 ns after the rising edge in the slowest decision that the decision bench
-# measures (ss, 85 C, 0.1 mV past the trip with a full bank), and the latch_decision row holds
-# the latch to that figure, so the two must change together.
-set_input_delay -clock clk -max 5.01 [get_ports hit]
+# measures (ss, 85 C, 0.1 mV past the trip with a full bank). The budget is 5.2 ns, which the
+# latch_decision row holds the latch to, so the two must change together. The registers meet it
+# because their clock is delayed behind the gate.
+set_input_delay -clock clk -max 5.2 [get_ports hit]
 set_input_delay -clock clk -min 0.0 [get_ports hit]
 set_input_delay -clock clk -max 2.0 $control_inputs
 set_input_delay -clock clk -min 0.0 $control_inputs

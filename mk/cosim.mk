@@ -11,29 +11,31 @@ TRIM_VVP := $(COSIM_DIR)/trim_cosim.vvp
 SEARCH_VVP := $(COSIM_DIR)/search_cosim.vvp
 CARRY_VVP := $(COSIM_DIR)/carry_cosim.vvp
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-CLOCK_GATE_MODEL := $(COSIM_DIR)/sg13g2_lgcp_1.v
-CAL_RTL := rtl/segcal_cal.sv $(CLOCK_GATE_MODEL) $(KIT_VERILOG)/sg13g2_udp.v
+CLOCK_CELL_MODELS := $(COSIM_DIR)/clock_cells.v
+CAL_RTL := rtl/segcal_cal.sv $(CLOCK_CELL_MODELS) $(KIT_VERILOG)/sg13g2_udp.v
 CAL_FLAGS := -g2012 -Wall
 LOGIC_DIR := build/logic
 LOGIC_PARAMS ?= model/params/tt.json $(sort $(filter-out model/params/tt.json,$(wildcard model/params/*.json)))
 
 .PHONY: cosim logic reset-test cosim-smoke search-test icarus-tools
 
-# Every compile of the logic holds the kit's model of its clock gate
-cosim logic reset-test model-cosim: $(CLOCK_GATE_MODEL)
+# Every compile of the logic holds the kit's models of its clock gate and delay cells
+cosim logic reset-test model-cosim: $(CLOCK_CELL_MODELS)
 
 # Stop early when Icarus is missing
 icarus-tools:
 	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "error: $(IVERILOG) not found; Icarus Verilog is needed for the calibration logic" >&2; exit 1; }
 	@command -v $(VVP) >/dev/null 2>&1 || { echo "error: $(VVP) not found; Icarus Verilog is needed for the calibration logic" >&2; exit 1; }
 
-# Cut the clock gate's model out of the kit's cell library
-# Icarus prints a line for each ifnone path of the other cells, which the gate has none of.
-$(CLOCK_GATE_MODEL): $(wildcard $(KIT_VERILOG)/sg13g2_stdcell.v)
+# Cut the models of the clock gate and the delay cells out of the kit's cell library
+# Icarus prints a line for each ifnone path of the other cells, which neither of these has.
+$(CLOCK_CELL_MODELS): $(wildcard $(KIT_VERILOG)/sg13g2_stdcell.v) mk/cosim.mk
 	@test -f "$(KIT_VERILOG)/sg13g2_stdcell.v" -a -f "$(KIT_VERILOG)/sg13g2_udp.v" || { echo "error: no sg13g2_stdcell Verilog models under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@mkdir -p $(COSIM_DIR)
-	@awk '/^\/\/ type: lgcp/ { keep = 1 } keep { print } keep && /^`endcelldefine/ { exit }' $< > $@
+	@awk '/^\/\/ type: (lgcp|dlygate4sd2|dlygate4sd3) / { keep = 1 } keep { print } keep && /^`endcelldefine/ { keep = 0 }' $< > $@
 	@grep -q '^module sg13g2_lgcp_1 ' $@ || { rm -f $@; echo "error: no sg13g2_lgcp_1 in $<" >&2; exit 1; }
+	@grep -q '^module sg13g2_dlygate4sd3_1 ' $@ || { rm -f $@; echo "error: no sg13g2_dlygate4sd3_1 in $<" >&2; exit 1; }
+	@grep -q '^module sg13g2_dlygate4sd2_1 ' $@ || { rm -f $@; echo "error: no sg13g2_dlygate4sd2_1 in $<" >&2; exit 1; }
 
 # Compile the wrapper for d_cosim (simulation="ivlng")
 cosim: icarus-tools

@@ -55,6 +55,9 @@ module segcal_cal (
   logic     clock_inverted;
   logic     clock_enable;
   logic     gated_clock;
+  logic     clock_delay_first_out;
+  logic     clock_delay_second_out;
+  logic     register_clock;
 
   // Check that two codes differ by one step at most
   // Codes on opposite banks are that close only as 0 and 1.
@@ -197,10 +200,28 @@ module segcal_cal (
       .GCLK(gated_clock)
   );
 
+  // Delay the registers' edge
+  // The latch's slowest decision (ss, 85 C, 0.1 mV past the trip with a full bank on the
+  // winning side) sets hit as the clock falls, so three of the kit's delay cells move every
+  // register about 1.6 ns (slow) or 0.7 ns (fast) past the falling edge. They sit behind the
+  // gate, so they draw nothing while idle, and the trim lines still settle 2 ns before the next rise.
+  sg13g2_dlygate4sd3_1 clock_delay_first (
+      .A(gated_clock),
+      .X(clock_delay_first_out)
+  );
+  sg13g2_dlygate4sd3_1 clock_delay_second (
+      .A(clock_delay_first_out),
+      .X(clock_delay_second_out)
+  );
+  sg13g2_dlygate4sd2_1 clock_delay_third (
+      .A(clock_delay_second_out),
+      .X(register_clock)
+  );
+
   // Search sequence
-  // Every register moves on the falling edge, so a new trim settles while the
+  // Every register moves just after the falling edge, so a new trim settles while the
   // latch precharges and hit still holds the decision of the last rising edge.
-  always_ff @(posedge gated_clock or negedge rst_n) begin
+  always_ff @(posedge register_clock or negedge rst_n) begin
     if (!rst_n) begin
       state      <= '0;
       start_last <= 1'b0;

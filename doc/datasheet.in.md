@@ -27,7 +27,7 @@ The channel is `cells/segcal_channel.spice`. The calibration logic `rtl/segcal_c
 
 | Logic port | Direction | Use |
 |---|---|---|
-| clk | input | the latch clock; every register moves on its falling edge, and the clock is gated off while the logic is idle |
+| clk | input | the latch clock; every register moves about 1.6 ns (slow corner) after its falling edge, and the clock is gated off while the logic is idle |
 | rst_n | input | asynchronous reset, low to clear every output |
 | start | input | a rising level starts calibration |
 | hit | input | the latch's hit output |
@@ -78,7 +78,7 @@ Each search takes seven decisions: a sign decision with both banks empty, which 
 | busy falling to release of rst | at least 85 ns | dac_code equals thr_code |
 | rising edge of clk to hit | at most 5.01 ns, the input delay on hit that the logic is timed with | 0.1 mV past the trip, a full bank on the side that sets hit |
 
-A decision close to the trip takes longest when the bank on the side that sets hit is full, and at the slow corner it can end just after the falling edge at which the logic registers hit. The logic's timing covers it only if the input delay on hit in its constraints is at least the measured time, which the latch_decision row holds.
+A decision close to the trip takes longest when the bank on the side that sets hit is full, and at the slow corner it ends as the clock falls (5.01 ns after the rising edge at ss and 85 C). The logic's registers therefore take their clock through three of the kit's delay cells behind the clock gate, about 1.6 ns (slow) or 0.7 ns (fast) after the falling edge, and the flow times hit against a budget of 5.2 ns after the rising edge, which the latch_decision row holds the latch to. The trim and code lines still settle 2 ns before the next rising edge. The testbenches simulate the kit's cells without delays, so their logic registers hit at the falling edge itself, which is the harder case.
 
 A hit that arrives during calibration flows through the reset switch and can corrupt a decision, which is why the search is repeated. A pixel whose offset lies beyond the trim range ends calibration with its bank at full code, and keeps the rest of its offset.
 
