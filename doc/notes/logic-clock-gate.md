@@ -21,6 +21,6 @@ A calibration lasts at most 280 ns, so the calibrating power does not add to the
 
 Timing stays clean. The gate puts 0.55 ns of insertion delay (slow) between clk and the registers, and hit is registered that much later, so the worst setup path (hit to trim_n[3]) has 0.487 ns of slack at the slow corner instead of 0.344 ns. The gate's enable meets its setup by 2.2 ns (slow) and its hold by 0.34 ns (fast). Hold slack is 0.148 ns at the fast corner, the router leaves no violation, and the cells take 8462 um2 instead of 9174 um2, because the five dac_code registers and their selects are gone.
 
-Icarus compiles the kit's cell library with one "sorry: ifnone" line for each edge-sensitive ifnone path of the other cells, so the logic's own compiles take the clock gate's model cut from that library (`build/cosim/sg13g2_lgcp_1.v`) with the kit's UDPs. The flow's activity runs compile the whole library and keep those lines in their logs.
+Icarus compiles the kit's cell library with one "sorry: ifnone" line for each edge-sensitive ifnone path of the other cells, so the logic's own compiles take the clock gate's model cut from that library (`build/cosim/clock_cells.v`, which also holds the delay cells of the registers' clock) with the kit's UDPs. The flow's activity runs compile the whole library and keep those lines in their logs.
 
 The testbench watches the logic idle for 1160 cycles in 26 windows, before the first calibration and after many others, with hit and thr_code toggling at random. It counts a failure for any change of the state registers or start_last and for any edge of the gated clock in a window, and checks that the gated clock gives one edge for the launch and one for each decision of a search.
