@@ -212,3 +212,58 @@ Both configurations had passed on a clean clone when the cells, benches, layout 
      - minor
      - make typ ends with one table of every row it ran, with its netlist, and a verdict line. make datasheet names every missing input with the command that makes it. The README has a setup section, and make tools checks for KLayout and the Python packages too.
      - ``scripts/typ_table.py``; ``tests/test_datasheet.py``; the README
+
+Review of the repairs and the gain-boosted amplifier
+----------------------------------------------------
+
+The landing that mended R1 to R10 was read and rerun. The worst cases of the amplifier were rerun with their nodes saved and with step decks of their own, and the README's commands were tried on a fresh clone on a machine that other runs kept busy. The findings G1 to G8 come from that review. The figures of each fix are in the notes that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 120 fC pulse at ss, 85 C, 300 fF asked about 12 uA through Cf while the output branch carried 5.7 uA. The input pair steered its whole tail into fold1, XMC1 turned off and the booster pulled vgc from 0.5 V to 0.09 V. amp_out overshot by 18% and was still 19.5 mV high 40 ns after the pulse. The inl row, which had never run at 85 C, read 2.98% there with 300 fF.
+     - serious
+     - The sinks XMS1 and XMS2 are six units (28 uA), more than the whole tail, so the pair can no longer take all of their current from XMC1, and the output branch carries about 15 uA. XMC1, XMC2 and the PMOS mirror and cascodes are widened for the new current. At 120 fC XMC1 keeps at least 4.9 uA at ss, 85 C and vgc stays within 30 mV of its rest level.
+     - rows ``settle_slow``, ``settle_fast``, ``settle_small_slow``, ``settle_small_fast``, ``settle_array_slow`` and ``settle_array_fast`` (the settle bench, at most 39 uV); row ``inl`` at the twelve points of the lock; the note "Charge amplifier: large hits"
+   * - G2
+     - The 85 ns wait before release was 1.5 times the step from 1 to 4 that dac_settle measured, but the logic steps dac_code from 0 to thr_code. The steps in the middle of the range were the slowest (65.0 ns from 0 to 20 at ss, 0 C), so the wait was 1.31 times the slowest step.
+     - moderate
+     - The string units are 2 um wide and the tree switches 4 um, which brings the slowest step to about 41 ns. The dac bench times the steps 0 to 31, 31 to 0, 0 to 25 and 1 to 4, and prints the wait over the slowest of them.
+     - rows ``dac_settle`` (the slowest step, at most the 85 ns wait) and ``dac_wait_margin`` (at least 1.5); the note "Threshold DAC settled slowest in the middle of its range"
+   * - G3
+     - The open-loop gain row read only at the reset level. At ss, 85 C the gain was 57.8 dB with amp_out at 0.70 V, and XMS1 sat at the edge of saturation.
+     - moderate
+     - XRBN is 36 kOhm, which lifts the folding nodes to about 0.20 V and gives XMS1 17 mV of headroom, and the PMOS mirror and cascodes are wide enough to stay saturated at the top of the range.
+     - row ``open_loop_gain_high`` (at least 60 dB with amp_out held at the level of a 120 fC hit on the corner's own Cf, 0 and 85 C)
+   * - G4
+     - A start that arrived while the logic was busy was dropped without a trace. The time that the latch takes to decide near its trip with a full bank had never been compared with the time that the logic allows.
+     - minor
+     - The datasheet states that a start seen while busy is ignored. The decision bench measures 5.01 ns at ss, 85 C, 0.1 mV past the trip with every bit of trim_p on, against 4.0 ns in the flow's constraints, so the flow now times hit against 5.2 ns, and the logic's registers take their clock through three of the kit's delay cells behind the clock gate (about 1.6 ns at the slow corner).
+     - the logic testbench's cases of a start while busy; row ``latch_decision`` (at most 5.2 ns); rows ``setup_slack`` and ``hold_slack`` on the flow bench; the note "Slowest latch decision arrived after the logic registered hit"
+   * - G5
+     - The bench setup was typed again in each deck, and the copies disagreed on the source impedances of the logic lines and the clock. The front end was wired three times, four s-curve decks measured what the sign-off decks measure, the d_cosim models were declared in five places, the Makefile's bench list missed latency_trimmed, and plain ``pytest tests`` did not collect.
+     - serious
+     - One include holds the supply, references, biases, clock and logic lines with their source impedances as named parameters (200 Ohm for the clock, 500 Ohm for logic lines). One front-end cell is used by the channel cell, the operating-point include and the power deck. One include declares every bridge and d_cosim model. The model runs the sign-off decks themselves for its block figures, make typ reads its bench list from the configuration, one module reads table.md, values.csv and the wrdata files, and pytest.ini names the tests' folder.
+     - the note "Bench setup, front end and bridges", with each deck run before and after the change; ``tests/test_results.py``; make typ
+   * - G6
+     - make typ ran eight simulators whatever JOBS said, took ``make typ VDD=9`` and deleted the previous tables, and reported a run stopped at the sign-off tool's time limit as a missed row. Runs of the carry and channel benches reached that limit on a busy machine.
+     - serious
+     - make typ follows JOBS, refuses any setting that it does not take, writes build/typ.new and swaps it in at the end, names a time-out as not measured and ends with a verdict line. The longest runs are shorter, and the configurations allow each run twice the tool's time with the reason beside the setting.
+     - ``tests/test_make_typ.py`` and ``tests/test_typ_table.py``; the note "Bench cost: trip searches and a looser tolerance"
+   * - G7
+     - The README and the datasheet disagreed on several figures, the datasheet wrote the same make mc settings whatever the run's own were, and make tools did not check Magic, OpenROAD or FLOW_HOME.
+     - minor
+     - The README gives a few headline figures and points to the datasheet for every row. make mc writes its settings beside its runs, and the datasheet reads them. make tools checks Magic, OpenROAD and FLOW_HOME.
+     - ``tests/test_make_mc.py``, ``tests/test_datasheet.py`` and ``tests/test_make_tools.py``
+   * - G8
+     - Machines of this kind differ in speed by about three times, so a CPU total in seconds did not say whether CI would finish on another machine.
+     - serious
+     - CI times the gain bench at tt at its start and prints its CPU total also as a multiple of it, against a budget of 110, with its wall time and the least time that two cores of the same speed would need. The benches were made cheaper where no figure moved.
+     - ``.ci/run``'s printed totals; the README's run time section
