@@ -23,7 +23,7 @@ Segcal is a pixel charge-readout channel for a GEM gas-detector chip in IHP SG13
 | Latch | `cells/segcal_latch.spice`, drawn by `layout/segcal_latch.tcl` | inp inn clk trimp0..trimp5 trimn0..trimn5 hit vdd vss |
 | Calibration logic | `rtl/segcal_cal.sv` | clk rst_n start hit thr_code[4:0] in, trim_p[5:0] trim_n[5:0] dac_code[4:0] busy out |
 
-`cells/segcal_channel.spice` wires the four blocks and is included by the benches. Every block is hand-written SPICE on sg13_lv devices, and every bias is mirrored from a 5 uA bench current. The amplifier is a gain-boosted folded cascode with a 400 fF cap_cmim feedback capacitor and a 0.5 pF load. The latch's schematic carries no estimated wire loads, because its extraction replaces them.
+`cells/segcal_front.spice` wires the amplifier, the DAC and the follower pair with the wire loads between them, and `cells/segcal_channel.spice` adds the latch; the benches include both. Every block is hand-written SPICE on sg13_lv devices, and every bias is mirrored from a 5 uA bench current. The amplifier is a gain-boosted folded cascode with a 400 fF cap_cmim feedback capacitor and a 0.5 pF load, and its sinks carry more than its input pair's tail, so that a pulse of up to 150 fC leaves it in its linear range. The latch's schematic carries no estimated wire loads, because its extraction replaces them.
 
 Each trim bank has six bits of 1, 2, 4, 7, 14 and 28 units. The weights lie a little under binary, so that the carry into each bit moves the trip by about one unit step on the drawn latch, and the search, which keeps a bit while the next decision still equals the sign, always ends within about one step of zero.
 
@@ -31,9 +31,9 @@ Each trim bank has six bits of 1, 2, 4, 7, 14 and 28 units. The weights lie a li
 
 The bench holds rst high, so the amplifier is a unity-gain buffer at vref plus its offset, and the logic holds dac_code at 0 until calibration has ended. A search takes seven decisions. The first, with both banks empty, gives the sign. A hit (inp above inn) at that decision selects trim_p, the bank on node p of the inp side, and otherwise trim_n. Six more decisions then set that bank from its MSB down, keeping a bit while the decision that follows still equals the sign. The logic registers on the falling clock edge, so each new trim settles while the latch precharges.
 
-The search is repeated from empty banks until two successive searches agree within one code, four searches at most. For this comparison code k on trim_p counts as +k and code k on trim_n as -k. When two agreeing codes differ by one, the larger is loaded. If four searches pass without two successive ones agreeing, the largest code of the four is loaded, the earliest on a tie. Busy stays high through every search and falls at the edge that loads the code, so calibration takes 14, 21 or 28 cycles. dac_code then takes thr_code, and the benches wait 85 ns, 1.5 times the DAC's slowest settling, before they release rst.
+The search is repeated from empty banks until two successive searches agree within one code, four searches at most. For this comparison code k on trim_p counts as +k and code k on trim_n as -k. When two agreeing codes differ by one, the larger is loaded. If four searches pass without two successive ones agreeing, the largest code of the four is loaded, the earliest on a tie. Busy stays high through every search and falls at the edge that loads the code, so calibration takes 14, 21 or 28 cycles. dac_code then takes thr_code, and the benches wait 85 ns, at least 1.5 times the DAC's slowest code step, before they release rst.
 
-The logic's clock passes the kit's clock gate (sg13g2_lgcp_1), which is open only while a search runs or start changes, so the idle logic draws 2.8 uW. The hit flag reaches the logic about 4 ns after the rising edge at the slow corner, so the logic works out its next state for both values of hit from its registers and lets hit pick one at the last gate (`segcal_select`). The datasheet gives the start-up timing and the cases that test the repeated search.
+The logic's clock passes the kit's clock gate (sg13g2_lgcp_1), which is open only while a search runs or start changes, so the idle logic draws 2.8 uW. Near its trip with a full bank the latch sets hit up to 5.01 ns after the rising edge at the slow corner, so the registers take their clock through three of the kit's delay cells behind the gate, about 1.6 ns after the falling edge, and the logic works out its next state for both values of hit from its registers and lets hit pick one at the last gate (`segcal_select`). The datasheet gives the start-up timing and the cases that test the repeated search.
 
 ## Results
 
@@ -92,7 +92,7 @@ You need:
 | Python | 3.11, with the packages of `requirements.txt` (`python3 -m pip install -r requirements.txt`) |
 | `signoff`, the project's sign-off command | as installed |
 
-`make tools` stops with a clear error when one of them, or a Python package, is missing. A plain `make` builds the d_cosim logic and draws the latch (`build/layout/segcal_latch.gds`).
+`make tools` stops with a clear error that names the missing one when one of them (Magic, OpenROAD and FLOW_HOME included), or a Python package, is missing. A plain `make` builds the d_cosim logic and draws the latch (`build/layout/segcal_latch.gds`).
 
 ## Running it
 
@@ -102,16 +102,16 @@ On a fresh machine, run every bench once at the typical corner, without mismatch
 make typ
 ```
 
-It runs four benches at a time, prints each bench's figures as it ends, and closes with one table of every row that it ran (figure, limit, met or not, and which blocks were extracted) and a verdict line; it exits non-zero when a row is missed or a bench gave no table.
+It runs every bench of `signoff/segcal.toml` that has a deck, JOBS/2 benches at a time with two runs each (JOBS is the number of cores unless you set it), prints each bench's figures as it ends, and closes with one table of every row that it ran (short name, figure, limit, met or not, and which blocks were extracted) and a verdict line. It writes into build/typ.new and replaces build/typ only at the end, refuses any setting other than JOBS and the tool names, names a run that reached the sign-off tool's time limit as not measured, and exits non-zero when a row is missed or not measured.
 
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, which CI calls |
 | `make corners` | every bench at ss, tt and ff without mismatch, with the latency bench's fixed phases as a cross-check |
-| `make mc CORNER=ss VDD=1.08 SEEDS=40` | the offset of each seed before and after trim, at 0 and 85 C (`TEMP=0,85`), with the mean, sigma and worst of each and the largest untrimmed offset against the trim range; a bad setting stops it before anything is deleted, and a run replaces build/mc only once it has ended |
+| `make mc CORNER=ss VDD=1.08 SEEDS=40` | the offset of each seed before and after trim, at 0 and 85 C (`TEMP=0,85`), with the mean, sigma and worst of each and the largest untrimmed offset against the trim range; a bad setting stops it before anything is deleted, a run replaces build/mc only once it has ended, and its settings are written beside its runs for the datasheet's label |
 | `make crossings` | the shortest bench of each block at the crossings of the corners (see the crossings page) |
 | `make layout`, `make pex`, `make layout-png` | the drawn latch, its extraction through `signoff extract`, and its picture |
-| `make scurve` | the s-curve bench at tt, ss and ff, the parameters copied to `model/params` and the s-curves drawn (see the page "Channel model and s-curve") |
+| `make scurve` | the s-curve bench at tt, ss and ff, which runs the sign-off decks of gain, noise, DAC, latch and range for the model's block figures and bisects the threshold on its channel deck; the parameters are copied to `model/params` and the s-curves drawn (see the page "Channel model and s-curve") |
 | `make flow`, `make flow-figures` | the calibration logic through the kit's stock OpenROAD flow, and its slack, route violations, area and power |
 | `make logic` | the self-checking testbench of the calibration logic, driven from the model's chain, and the reset test |
 | `make signoff` | `signoff run` on both configurations |
@@ -149,11 +149,11 @@ The table gives the CPU seconds of one run of each bench, measured with `/usr/bi
 
 | Folder | Holds |
 |---|---|
-| cells | one subcircuit a block, and the channel |
+| cells | one subcircuit a block, the front end and the channel |
 | layout | the Magic script of the drawn latch and the KLayout script that renders its picture |
 | rtl | the calibration logic and its d_cosim wrapper |
 | tb | the logic testbench, the reset test, the activity testbench of the flow's power and the testbench of the bench search |
-| benches | ngspice decks, one a bench, the s-curve bench's decks, their shared includes, and the bench searches with their d_cosim wrappers |
+| benches | ngspice decks, one a bench, the s-curve bench's channel deck, the shared setup (`setup.inc`, with every source impedance as a named parameter) and d_cosim bridges (`bridges.inc`), and the bench searches with their d_cosim wrappers |
 | model | the channel model (`model/segcal.py`) and the fitted parameters of each corner, which `make scurve` writes |
 | scripts | the Python scripts, run from the project's root as `python3 -m scripts.NAME`: the s-curve bench, the run-log reader, the make mc and make typ tables, the crossings table, the datasheet generator, the chain generator of the logic testbench and the reader of the flow's reports |
 | mk, flow | the make fragments and the crossings configuration; the OpenROAD configuration, constraints, run script and power script of the calibration logic |
