@@ -33,7 +33,7 @@ XMPRE plates pre vlo 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XMCONN plates con amp_out 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XMCONP plates conb amp_out vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
-.save v(amp_out) v(pad) v(xcsa.vgc) v(xcsa.fold1) v(plates)
+.save v(amp_out) v(pad) v(xfront.xcsa.vgc) v(xfront.xcsa.fold1) v(plates)
 .control
 set tstep = 1n
 
@@ -55,7 +55,7 @@ tran $tstep 511n
 meas tran e1_a find v(amp_out) at=111n
 meas tran e1_b find v(amp_out) at=511n
 meas tran top max v(amp_out) from=50n to=111n
-meas tran vgc_min min v(xcsa.vgc) from=50n to=111n
+meas tran vgc_min min v(xfront.xcsa.vgc) from=50n to=111n
 let change = (e1_a - e1_b) * 1e6
 set settle_large = "$&change"
 let step = (e1_b - $base) * 1000
@@ -88,7 +88,7 @@ tran $tstep 631n
 meas tran e3_a find v(amp_out) at=231n
 meas tran e3_b find v(amp_out) at=631n
 meas tran dip min v(amp_out) from=81n to=231n
-meas tran vgc_min_array min v(xcsa.vgc) from=50n to=231n
+meas tran vgc_min_array min v(xfront.xcsa.vgc) from=50n to=231n
 let change = (e3_a - e3_b) * 1e6
 set settle_array = "$&change"
 set dip = "$&dip"
