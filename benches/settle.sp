@@ -11,7 +11,7 @@ Segcal amplifier settling after a large hit
 
 * reset released at 20 ns
 Vrst rst_s 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-Rrst rst_s rst 1k
+Rrst rst_s rst {rcontrol}
 
 * detector: pad capacitance and a 10 ns pulse that ends at 61 ns
 Cdet pad 0 {cdet}
@@ -21,17 +21,17 @@ Idet pad 0 pwl(0 0 50n 0 51n {q/10n} 60n {q/10n} 61n 0)
 * 512 units of 2.2 fF, top plates on vcm and bottom plates held at vlo until tconn, when they
 * leave vlo and meet amp_out through a transmission gate
 Vcm vcm_s 0 0.85
-Rcm vcm_s vcm 50
+Rcm vcm_s vcm {rreference}
 XARRAY vcm plates cap_cmim w=1.15u l=1.15u m=512
 Vpre pre_s 0 pwl(0 {vdd} {tconn-0.5n} {vdd} {tconn-0.3n} 0)
-Rpre pre_s pre 200
+Rpre pre_s pre {rlogic}
 Vcon con_s 0 pwl(0 0 {tconn} 0 {tconn+0.2n} {vdd})
-Rcon con_s con 200
+Rcon con_s con {rlogic}
 Vconb conb_s 0 pwl(0 {vdd} {tconn} {vdd} {tconn+0.2n} 0)
-Rconb conb_s conb 200
-XMPRE plates pre vlo 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XMCONN plates con amp_out 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XMCONP plates conb amp_out vdd sg13_lv_pmos w=8u l=0.13u ng=1
+Rconb conb_s conb {rlogic}
+XMPRE plates pre vlo 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCONN plates con amp_out 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCONP plates conb amp_out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 .save v(amp_out) v(pad) v(xfront.xcsa.vgc) v(xfront.xcsa.fold1) v(plates)
 .control
