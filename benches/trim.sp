@@ -69,9 +69,7 @@ Ical pad 0 pulse(0 {qcal/10n} {tcal} 1n 1n 9n 1)
 * A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
 .option reltol=1e-3
 
-* The 0.2 ns step gave the same codes as 0.1 ns at ss and 85 C over four seeds, for 14% less
-* time. At 0.5 ns the fine search no longer finished.
-.tran 0.2n {tstop}
+.tran 0.1n {tstop}
 .save v(hit) v(vref) v(search_busy) v(search_done) v(k_fine) v(k_coarse) v(k_start) v(k_untrimmed)
 + v(search0) v(search1) v(search2) v(search3) v(search4) v(search5) v(search6) v(search7)
 + v(trimp0) v(trimp1) v(trimp2) v(trimp3) v(trimp4) v(trimp5)

@@ -47,3 +47,32 @@ The cost of a run before and after, at one corner. The "before" column is the RE
 | ff, 100 fF, 0 C | 17.299 | 17.309 |
 
 The 1e-4 column is from the latency runs of `signoff run signoff/segcal.toml` of that day, which still had 130 ns trials; the 100 ns trials at 1e-4 gave 21.628 ns at ss, 300 fF and 85 C as well (128 CPU s).
+
+## Shared setup, shorter records and a coarser step
+
+**Seen.** The CPU total of `.ci/run` was 9,184 s on this machine, 135 times the gain bench at tt (68 CPU s for its 8 runs), against the specification's budget of 110 such benches. The carry runs at ss had reached the sign-off tool's 30-minute limit on a busy machine.
+
+**Cause.** The largest shares are the offset row (80 trim runs), the channel rows (8 runs of about 1.5 us of the whole channel) and the carry runs. The channel test cases ran the full 100 quiet cycles, although they only check that a hit during calibration leaves a working trim, and the power deck averaged over 1 us of a channel that is periodic after release.
+
+**Fix.** Each change below was checked side by side against the deck before it on the points named, and each figure that a row or a test case reads stayed the same.
+
+| Deck | Change | Points compared | Result |
+|---|---|---|---|
+| power | 400 ns average from 400 ns instead of 1 us | tt | power_uw 210.98 uW and every block's share the same |
+| channel test cases | 20 quiet cycles (`quiet=20`) instead of 100 | tt, 200 fF, both cases | hit_4fc 10 and false_flags 0, as before |
+
+The channel deck takes the number of quiet cycles as the parameter quiet, whose default of 100 the quiet rows read. Some changes were tried and not kept, because a figure moved or nothing was saved:
+
+| Deck | Change | What moved |
+|---|---|---|
+| trim | `.tran` step 0.2 ns | the same codes at tt and at ss 85 C (seeds 1 to 4, 14% less time), but at ss 0 C the trip moved by one code (50 uV) on seeds 1 to 4 of 8, for no saving there |
+| trim | `.tran` step 0.5 ns | the fine search did not finish |
+| channel | `.tran` step 0.2 ns | the run stopped on a time step too small at 577 ns |
+| linearity | reltol 1e-3 | inl_pct from 0.89492 to 0.89561 % |
+| linearity | `.tran` step 0.2 ns, 0.5 ns | inl_pct to 0.89614 and 0.90193 % |
+| power | reltol 1e-3 | power_uw from 210.99 to 210.62 uW |
+| memory | reltol 1e-3 | trip_mv from -2.031 to -2.063 mV (one bisection step) |
+| latency | `tran` step 0.1 ns instead of 0.05 ns | delay_ns from 18.707 to 18.711 ns |
+| carry | `.tran` step 0.1 ns instead of 50 ps | each trip by up to one search code; 22% less time |
+
+Every configuration now sets `patience = 2`, which gives each run 60 minutes, because the longest runs (carry, channel and power at ss) come within a factor of three of 30 minutes here.

@@ -35,13 +35,16 @@ Every deck was run this way at tt and 27 C (200 fF where the deck has a pad) on 
 
 | Deck | Figure | Before | After | Cause |
 |---|---|---|---|---|
-| latch | code_a, offset0_mv | 128, 0.039 mV | 129, 0.079 mV | clock through 200 Ohm instead of 500 Ohm |
+| latch | code_a, offset0_mv | 128, 0.039 mV | 129, 0.079 mV | the 0.5 Ohm supply, which the three copies share (the same with the clock at 500 Ohm) |
 | latch | step_mv | 0.788 mV | 0.749 mV | the same trip, one search code (40 uV at the follower input) higher |
-| carry | carry_max | 1.081 | 1.054 | clock through 200 Ohm instead of 500 Ohm; each trip moved by at most one search code (20 uV) |
+| carry | carry_max | 1.081 | 1.054 | the 0.5 Ohm supply and the 200 Ohm clock together; each trip moved by at most one search code (20 uV) |
 | dac | settle_ns (1 to 4) | 22.502 ns | 22.497 ns | code lines through 500 Ohm instead of 1 kOhm |
+| dac | settle_0_31_ns | 15.248 ns | 15.239 ns | the same |
 | gain | pedestal_fc | -0.00463 fC | -0.00456 fC | the 0.5 Ohm supply and the 500 Ohm code lines at the operating point |
 | loop | mag_rst_1k | 4343.0 | 4342.7 | the same |
 | linearity | inl_pct | 0.89498 % | 0.89492 % | the same |
+| scurve | threshold_error_fc | 0.10554 fC | 0.10549 fC | the same, through the front-end deck |
+| scurve | pulse_charge_error_fc | 0.0012 fC | 0.0015 fC | the same |
 | power | power_uw | 210.98 uW | 210.99 uW | the same |
 | channel | pulse_step_mv | 9.7171 mV | 9.7170 mV | the same |
 
