@@ -75,4 +75,30 @@ The channel deck takes the number of quiet cycles as the parameter quiet, whose 
 | latency | `tran` step 0.1 ns instead of 0.05 ns | delay_ns from 18.707 to 18.711 ns |
 | carry | `.tran` step 0.1 ns instead of 50 ps | each trip by up to one search code; 22% less time |
 
+The cost of a run before and after, measured with `/usr/bin/time -f "%U %S"` around single runs of `signoff sim` from the tree before the change and from this one, started side by side so that both saw the same load. The power pair is `signoff sim signoff/segcal.toml power --corner tt --at temp=27 --at cdet=200f --samples 0 -j 1` (2026-12-24), and the channel case is the same command for the channel bench with `--at qcal=4f --at tcal=140n --at vlo_shift=0` and `--at quiet=100` or `--at quiet=20` (2026-12-24).
+
+| Deck, point | Runs in CI | CPU s a run, before | CPU s a run, after |
+|---|---|---|---|
+| power, tt | 1 | 296 | 154 |
+| channel test case, tt, 200 fF | 2 | 174 | 72 |
+
+These two changes take about 340 CPU s from a CI run here, so the total stays above the budget of 110 gain benches. The other decks kept their cost. The table gives the runs of 2026-12-23 at tt and 27 C (200 fF where the deck has a pad), before and after the shared setup include, each pair run in two queues side by side while other runs shared the machine, so single values differ by up to about 20% from one run to the next.
+
+| Deck | CPU s, before | CPU s, after |
+|---|---|---|
+| loop | 9.8 | 9.4 |
+| noise | 5.5 | 5.3 |
+| linearity | 57 | 74 |
+| dac | 6.7 | 8.5 |
+| trim | 44 | 47 |
+| latency | 81 | 93 |
+| range | 111 | 99 |
+| latch | 83 | 76 |
+| carry | 322 | 316 |
+| channel | 177 | 154 |
+| latency_trimmed | 129 | 136 |
+| scurve | 168 | 195 |
+| trim, ss 0 C, 8 seeds together | 382 | 353 |
+| channel, ss 85 C, vlo_shift 17 mV | 177 | 155 |
+
 Every configuration now sets `patience = 2`, which gives each run 60 minutes, because the longest runs (carry, channel and power at ss) come within a factor of three of 30 minutes here.
