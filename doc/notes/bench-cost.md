@@ -73,7 +73,7 @@ The channel deck takes the number of quiet cycles as the parameter quiet, whose 
 | power | reltol 1e-3 | power_uw from 210.99 to 210.62 uW |
 | memory | reltol 1e-3 | trip_mv from -2.031 to -2.063 mV (one bisection step) |
 | latency | `tran` step 0.1 ns instead of 0.05 ns | delay_ns from 18.707 to 18.711 ns |
-| carry | `.tran` step 0.1 ns instead of 50 ps | each trip by up to one search code; 22% less time |
+| carry | `.tran` step 0.1 ns instead of 50 ps | each trip by up to one search code, for 22% less time |
 
 The cost of a run before and after, measured with `/usr/bin/time -f "%U %S"` around single runs of `signoff sim` from the tree before the change and from this one, started side by side so that both saw the same load. The power pair is `signoff sim signoff/segcal.toml power --corner tt --at temp=27 --at cdet=200f --samples 0 -j 1` (2026-12-24), and the channel case is the same command for the channel bench with `--at qcal=4f --at tcal=140n --at vlo_shift=0` and `--at quiet=100` or `--at quiet=20` (2026-12-24).
 
@@ -82,7 +82,7 @@ The cost of a run before and after, measured with `/usr/bin/time -f "%U %S"` aro
 | power, tt | 1 | 296 | 154 |
 | channel test case, tt, 200 fF | 2 | 174 | 72 |
 
-These two changes take about 340 CPU s from a CI run here, so the total stays above the budget of 110 gain benches. The other decks kept their cost. The table gives the runs of 2026-12-23 at tt and 27 C (200 fF where the deck has a pad), before and after the shared setup include, each pair run in two queues side by side while other runs shared the machine, so single values differ by up to about 20% from one run to the next.
+These two changes take about 340 CPU s from a CI run here, so the total stays above the budget of 110 gain benches. The other decks kept their cost. The table gives the runs of 2026-12-23 at tt and 27 C (200 fF where the deck has a pad), before and after the shared setup include, each pair run in two queues side by side while other runs shared the machine, so single values differ by up to about 20% from one run to the next. Side by side, the linearity deck took 65.5 CPU s before and 66.9 CPU s after (2026-12-24), so the include itself costs no time.
 
 | Deck | CPU s, before | CPU s, after |
 |---|---|---|

@@ -37,7 +37,7 @@ Every deck was run this way at tt and 27 C (200 fF where the deck has a pad) on 
 |---|---|---|---|---|
 | latch | code_a, offset0_mv | 128, 0.039 mV | 129, 0.079 mV | the 0.5 Ohm supply, which the three copies share (the same with the clock at 500 Ohm) |
 | latch | step_mv | 0.788 mV | 0.749 mV | the same trip, one search code (40 uV at the follower input) higher |
-| carry | carry_max | 1.081 | 1.054 | the 0.5 Ohm supply and the 200 Ohm clock together; each trip moved by at most one search code (20 uV) |
+| carry | carry_max | 1.081 | 1.054 | the 0.5 Ohm supply and the 200 Ohm clock together, which move each trip by at most one search code (20 uV) |
 | dac | settle_ns (1 to 4) | 22.502 ns | 22.497 ns | code lines through 500 Ohm instead of 1 kOhm |
 | dac | settle_0_31_ns | 15.248 ns | 15.239 ns | the same |
 | gain | pedestal_fc | -0.00463 fC | -0.00456 fC | the 0.5 Ohm supply and the 500 Ohm code lines at the operating point |
