@@ -90,11 +90,31 @@ Vk_lsb k_lsb 0 {lsb}
 * A relative tolerance of 1e-3 halves the run time; see the note on bench cost.
 .option reltol=1e-3
 
-.tran 50p 1700n
+.tran 50p 3000n
 .save v(level_p) v(level_n) v(busy) v(k_lsb)
 
 .control
+* stop once the last search has reported
+* Busy is low for one period between searches and stays low after the last, so a check
+* that finds it low over the 15 ns before it ends the run. Eleven searches end at about
+* 1540 ns, later when a search is repeated further out.
+let tcheck = 1550n
+stop when time = $&tcheck
 run
+let busy_recent = 1
+while busy_recent gt 0.5
+  let tfrom = tcheck - 15n
+  meas tran busy_recent max v(busy) from=$&tfrom to=$&tcheck
+  if busy_recent gt 0.5
+    if tcheck gt 2900n
+      echo the searches did not end by 2900 ns
+      quit 1
+    end
+    let tcheck = tcheck + 20n
+    stop when time = $&tcheck
+    resume
+  end
+end
 let lsb_mv = v(k_lsb)[0] * 1000
 compose codes values 0 1 2 3 4 7 8 15 16 31 32
 

@@ -60,6 +60,7 @@ The 1e-4 column is from the latency runs of `signoff run signoff/segcal.toml` of
 |---|---|---|---|
 | power | 400 ns average from 400 ns instead of 1 us | tt | power_uw 210.98 uW and every block's share the same |
 | channel test cases | 20 quiet cycles (`quiet=20`) instead of 100 | tt, 200 fF, both cases | hit_4fc 10 and false_flags 0, as before |
+| carry | the run stops once busy has stayed low for 15 ns, checked every 20 ns from 1550 ns, instead of running to 1700 ns | tt 27 C; ss 0 C | every trip, unit step and carry the same |
 
 The channel deck takes the number of quiet cycles as the parameter quiet, whose default of 100 the quiet rows read. Some changes were tried and not kept, because a figure moved or nothing was saved:
 
@@ -81,8 +82,10 @@ The cost of a run before and after, measured with `/usr/bin/time -f "%U %S"` aro
 |---|---|---|---|
 | power, tt | 1 | 296 | 154 |
 | channel test case, tt, 200 fF | 2 | 174 | 72 |
+| carry, tt, 27 C | 4 | 349 | 317 |
+| carry, ss, 0 C | 4 | 284 | 259 |
 
-These two changes take about 340 CPU s from a CI run here, so the total stays above the budget of 110 gain benches. The other decks kept their cost. The table gives the runs of 2026-12-23 at tt and 27 C (200 fF where the deck has a pad), before and after the shared setup include, each pair run in two queues side by side while other runs shared the machine, so single values differ by up to about 20% from one run to the next. Side by side, the linearity deck took 65.5 CPU s before and 66.9 CPU s after (2026-12-24), so the include itself costs no time.
+The carry pairs are `signoff sim signoff/latch.toml carry --corner tt --at temp=27 --samples 0 -j 1` and the same at `--corner ss --at temp=0` (2026-12-24), each against its own run folder rerun by hand with the earlier control section. These changes take about 450 CPU s from a CI run here, so the total stays above the budget of 110 gain benches. The other decks kept their cost. The table gives the runs of 2026-12-23 at tt and 27 C (200 fF where the deck has a pad), before and after the shared setup include, each pair run in two queues side by side while other runs shared the machine, so single values differ by up to about 20% from one run to the next. Side by side, the linearity deck took 65.5 CPU s before and 66.9 CPU s after (2026-12-24), so the include itself costs no time.
 
 | Deck | CPU s, before | CPU s, after |
 |---|---|---|
