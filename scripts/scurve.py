@@ -146,6 +146,12 @@ value_at = results.value_at
 # Block figures
 
 
+def library_cells():
+    """Schematics of the configuration's library cells, which sign-off puts in the run's netlist."""
+    library = results.read_config(ROOT / "signoff" / "segcal.toml")["library"]
+    return {(ROOT / library["schematic"].format(cell=cell)).resolve() for cell in library["cells"]}
+
+
 def deck_lines(path, settings):
     """Lines of a sign-off deck or include, with its includes inlined and its settings applied."""
     lines = []
@@ -154,8 +160,8 @@ def deck_lines(path, settings):
         param = PARAM.match(line.strip())
         if include:
             target = (path.parent / include[1]).resolve()
-            # Leave out the cells, which the run's netlist holds
-            if target.parent != ROOT / "cells":
+            # Leave out the library's cells, which the run's netlist holds, and inline the rest
+            if target not in library_cells():
                 lines += deck_lines(target, settings)
             continue
         if param and param[1] in settings:
