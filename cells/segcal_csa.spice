@@ -9,6 +9,13 @@ XMB2 vbpc ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit PMOS reference
 XMP1 vbnc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit for the NMOS cascode level
 
+* sink bias
+* The sinks mirror a PMOS half unit on vbp, so they follow the tail over supply, corner and
+* temperature. The line needs no filter, because its noise reaches both sinks and cancels in
+* the mirror of XMP7 and XMP8.
+XMBS vbn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a PMOS unit, 2.8 uA at tt
+XMBN vbn vbn vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ at the sinks' length
+
 * cascode levels
 * Each level is a diode at the cascode current density stacked on an rppd drop, so the
 * devices under the cascodes keep that drop whatever the corner does to the thresholds.
@@ -24,8 +31,8 @@ XMIN1 fold1 in tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43
 XMIN2 fold2 vref tail tail sg13_lv_pmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matches XMIN1
 
 * folded cascode
-XMS1 fold1 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six units, about 28 uA, above the whole tail so that XMC1 keeps current whatever the pair steers
-XMS2 fold2 ibias vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ matches XMS1
+XMS1 fold1 vbn vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 9.6 times XMBN, 1.06 to 1.09 times the tail at every corner and supply, so that XMC1 keeps current whatever the pair steers
+XMS2 fold2 vbn vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ matches XMS1
 XMC1 out vgc fold1 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ saturated with out at 0.35 V, short so that its gate loads the boost amplifier little, 8 um fingers
 XMC2 nodex vbnc fold2 vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches XMC1, small drain and gate on the mirror path
 XMP9 nodex vbpc pc2 vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ about 15 uA, wide so that out at 0.62 V leaves it 50 mV above saturation at ss and 85 C
