@@ -96,9 +96,9 @@ The figures after a 150 fC pulse are from reruns of the settle run folders with 
 
 At ff the folding node fold1 now rises to 0.23 V during the pulse, where it reached 0.29 V before, and vbn moves by less than 1 mV. When the array connects 20 ns after the pulse, the dip of amp_out pulls the gate of XMIN1 down through Cf, and XMC1 falls to 0.97 uA for about 1 ns at ff. This is now the lowest current of XMC1 in these cases.
 
-A filter on vbn (a series rppd of 0.5/100 um, about 52 kOhm, and a cap_cmim of 10/10 um) was tried first and dropped. The noise row at ss, 85 C, 300 fF read 0.146816 fC with the filter and 0.146814 fC without it, because the noise of the line reaches both sinks alike and cancels in the mirror of XMP7 and XMP8. The filter, however, slowed power-up, because vbn had to charge the sinks' gates through 52 kOhm from 2.8 uA. At ss, 85 C, vbn was still 45 mV below its final level at 137 ns, where the channel decks start calibration, and amp_out was at 0.08 V. Without the filter, amp_out is 4.3 mV above its final value at 137 ns and 0.25 mV at 155 ns at ss, 85 C and 1.08 V, against 0.06 mV at 137 ns for the cell before. These start-up figures are from the cell alone with vdd, ibias and vref ramped from zero over 20 ns and 1 pF on out. The channel deck, which starts from power-up, still calibrates to trim_n code 24 at ss with vlo_shift 17m, flags 10 of 10 hits of 4 fC and no quiet cycle, at 100 and 300 fF (`signoff sim signoff/segcal.toml channel --corner ss --at vlo_shift=17m --samples 0`, 2026-12-24, 471 CPU s for its three runs).
+A filter on vbn (a series rppd of 0.5/100 um, about 52 kOhm, and a cap_cmim of 10/10 um) was tried first and dropped. The noise run folder at ss, 85 C, 300 fF, rerun with each cell, read 0.146816 fC with the filter and 0.146814 fC without it, because the noise of the line reaches both sinks alike and cancels in the mirror of XMP7 and XMP8. The filter, however, slowed power-up, because vbn had to charge the sinks' gates through 52 kOhm from 2.8 uA. At ss, 85 C, vbn was still 45 mV below its final level at 137 ns, where the channel decks start calibration, and amp_out was at 0.08 V. Without the filter, amp_out is 4.3 mV above its final value at 137 ns and 0.25 mV at 155 ns at ss, 85 C and 1.08 V, against 0.06 mV at 137 ns for the cell before. These start-up figures are from the cell alone with vdd, ibias and vref ramped from zero over 20 ns and 1 pF on out. The channel deck, which starts from power-up, still calibrates to trim_n code 24 at ss with vlo_shift 17m, flags 10 of 10 hits of 4 fC and no quiet cycle, at 100 and 300 fF (`signoff sim signoff/segcal.toml channel --corner ss --at vlo_shift=17m --samples 0`, 2026-12-24, 471 CPU s for its three runs).
 
-The rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-24). The figures before are from the tables above.
+The rows of the amplifier with the cell as it now stands, from `signoff sim signoff/segcal.toml BENCH --corner C --at temp=T --at cdet=D --samples 0` (2026-12-24). The figures before are from the tables above, except the settle rows, which are from the same commands on the cell before this change (2026-12-24).
 
 | Row | Point | Now | Before |
 |---|---|---|---|
@@ -106,8 +106,8 @@ The rows of the amplifier with the cell as it now stands, from `signoff sim sign
 | settle_uv, settle_4fc_uv, settle_array_uv | ff, 0 C, 100 fF | 2.0, 0.0 and 0.1 uV | 3.8, 0.1 and 0.0 uV |
 | open_loop_gain | ss, 85 C | 65.3 dB | 65.1 dB |
 | open_loop_gain_high | ss, 85 C, amp_out 0.624 V | 63.1 dB | 62.8 dB |
-| phase_margin, 18 points (69.3 to 73.2 deg) | ss, 0 C, 300 fF | 69.3 deg | 67.6 deg |
-| phase_margin_reset, 9 points (69.3 to 73.2 deg) | ss, 300 fF | 69.3 deg | 67.6 deg |
+| phase_margin, 18 points (69.3 to 73.2 deg) | ss, 0 C, 300 fF | 69.3 deg | 67.6 deg at ff, 0 C, 100 fF |
+| phase_margin_reset, 9 points (69.3 to 73.2 deg) | ss, 300 fF | 69.3 deg | 67.6 deg at ff, 100 fF |
 | noise | ss, tt and ff, 85 C, 300 fF | 0.1468, 0.1402 and 0.1351 fC | 0.147, 0.139 and 0.133 fC |
 | gain | 12 points | 2.2563 to 2.7560 mV/fC | 2.2562 to 2.7562 mV/fC |
 | gain_wired | 12 points | 2.2286 to 2.7222 mV/fC | 2.2285 to 2.7225 mV/fC |
@@ -130,6 +130,6 @@ The open-loop gain at both levels (the loop bench, 300 fF):
 
 The loop deck still reads XCF and loop_gate under xcsa, their path before the front end held the amplifier, so `signoff sim signoff/segcal.toml loop --samples 0` gives no value for any of its rows. The loop figures above are from its 33 run folders rerun with `ngspice -b run.sp` after both paths were set under xfront.xcsa. The gain at ff fell by about 2 dB because the output branch now carries 17.8 uA at ff, 0 C, where it carried 13.7 uA.
 
-The settling error after 120 fC at ss, 85 C rose from 2.6 to 7.9 uV. amp_out now leaves a tail of about 10 uV at the end of the window that decays with a time constant near 30 ns. With vbn held by an ideal source the figure is 6.8 uV, so the tail comes from the new operating point and not from the bias line. The limit is 39 uV.
+The settling error after 120 fC at ss, 85 C rose from 2.6 to 7.9 uV. amp_out is now 10 uV above its final value 50 ns after the pulse, and the difference decays with a time constant near 30 ns. With vbn held by an ideal source the figure is 6.8 uV, so the tail comes from the new operating point and not from the bias line. The limit is 39 uV.
 
 Note that the ratio rests on the match of XMBS to XMTAIL and of XMBN to the sinks. A mismatch of more than about 6% between them takes the margin of the sinks over the tail, so both pairs must be drawn as units of the same orientation next to their mirrors.
