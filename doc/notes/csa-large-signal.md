@@ -94,7 +94,7 @@ The figures after a 150 fC pulse are from reruns of the settle run folders with 
 | settle_uv | 14.5 uV | 4.0 uV | 1.8 uV | 5.3 uV |
 | settle_array_uv | 0.1 uV | 0.1 uV | 25.9 uV | 25.2 uV |
 
-At ff the folding node fold1 now rises to 0.23 V during the pulse, where it reached 0.29 V before, and vbn moves by less than 1 mV. When the array connects 20 ns after the pulse, the dip of amp_out pulls the gate of XMIN1 down through Cf, and XMC1 falls to 0.97 uA for about 1 ns at ff. This is now the lowest current of XMC1 in these cases.
+At ff the folding node fold1 now rises to 0.23 V during the pulse, where it reached 0.29 V before, and vbn moves by less than 1 mV. When the array connects 20 ns after the pulse, the dip of amp_out pulls the gate of XMIN1 down through Cf, and XMC1 falls to 0.97 uA for about 1 ns at ff. This is now the lowest current of XMC1 in these cases. At ff, 85 C, 100 fF the same pulse leaves XMC1 2.91 uA at the end of the pulse and 1.96 uA when the array connects, with settle_uv at 6.9 uV.
 
 A filter on vbn (a series rppd of 0.5/100 um, about 52 kOhm, and a cap_cmim of 10/10 um) was tried first and dropped. The noise run folder at ss, 85 C, 300 fF, rerun with each cell, read 0.146816 fC with the filter and 0.146814 fC without it, because the noise of the line reaches both sinks alike and cancels in the mirror of XMP7 and XMP8. The filter, however, slowed power-up, because vbn had to charge the sinks' gates through 52 kOhm from 2.8 uA. At ss, 85 C, vbn was still 45 mV below its final level at 137 ns, where the channel decks start calibration, and amp_out was at 0.08 V. Without the filter, amp_out is 4.3 mV above its final value at 137 ns and 0.25 mV at 155 ns at ss, 85 C and 1.08 V, against 0.06 mV at 137 ns for the cell before. These start-up figures are from the cell alone with vdd, ibias and vref ramped from zero over 20 ns and 1 pF on out. The channel deck, which starts from power-up, still calibrates to trim_n code 24 at ss with vlo_shift 17m, flags 10 of 10 hits of 4 fC and no quiet cycle, at 100 and 300 fF (`signoff sim signoff/segcal.toml channel --corner ss --at vlo_shift=17m --samples 0`, 2026-12-24, 471 CPU s for its three runs).
 
