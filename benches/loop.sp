@@ -108,7 +108,7 @@ let gain_open = db(mag_rst[0])
 * open-loop gain with amp_out at the level of a 120 fC hit
 * Vloop takes the step across the break, so the reset switch holds pad and amp_out at the high
 * level while the gate of XMIN1 stays at the reset level. The step is 120 fC on this corner's Cf.
-let cf_value = @c.xcsa.xcf.c1[capacitance]
+let cf_value = @c.xfront.xcsa.xcf.c1[capacitance]
 let level = 120e-15 / cf_value
 alter vloop dc = -level
 op
@@ -123,7 +123,7 @@ alter @iloop[acmag] = 1
 ac lin 1 10 10
 set plot_ihigh = $curplot
 let vx_high = {$plot_vhigh}.v(pad)
-let vy_high = {$plot_vhigh}.v(xcsa.loop_gate)
+let vy_high = {$plot_vhigh}.v(xfront.xcsa.loop_gate)
 let is_high = {$plot_ihigh}.i(vloop)
 let tv_high = -vx_high / vy_high
 let ti_high = (1 + is_high) / (-is_high)
