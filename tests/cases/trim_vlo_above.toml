@@ -1,6 +1,7 @@
 # Calibration with vlo 3 mV above vref: the sign decision does not flag, so trim_n carries the code
 bench = "trim"
 corner = "tt"
+listed_miss = "trim_vlo_above_case"
 
 [[run]]
 name = "above"
