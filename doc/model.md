@@ -55,29 +55,29 @@ The model's 50% point is taken on the side that calibration used, read from the 
 
 ## Results
 
-From the scurve runs of `signoff run signoff/segcal.toml -j 5` of 2026-12-23, 15:56 UTC (run folders `build/signoff/segcal/spec/scurve/CORNER`), on the drawn latch's extraction and the schematics of the other blocks:
+From `make scurve` of 2026-12-24, 01:21 UTC (`signoff sim signoff/segcal.toml scurve --corner tt,ss,ff --samples 0 -j 3 --out build/scurve`, run folders `build/scurve/spec/scurve/CORNER`), on the drawn latch's extraction and the schematics of the other blocks. The same rows in `signoff run signoff/segcal.toml -j 5` of 2026-12-24 gave the same largest threshold error, 0.036 fC at ss.
 
 | Corner | tt | ss | ff |
 |---|---|---|---|
-| gain_mv_per_fc | 2.482 | 2.259 | 2.754 |
-| pedestal_mv | -0.010 | -0.001 | -0.029 |
-| follower_gain | 0.984 | 0.960 | 0.987 |
-| dac_step_mv | 1.244 | 1.244 | 1.244 |
-| trim_step_mv (latch_step_mv at the latch input) | 0.76 (0.75) | 0.72 (0.69) | 0.78 (0.77) |
-| unit_ratio, trim_range_mv | 0.0036, 35.4 | 0.0040, 32.9 | 0.0033, 36.9 |
-| noise_mv, enc_fc | 0.286, 0.115 | 0.263, 0.117 | 0.334, 0.121 |
-| calibration codes, side | 2 on trim_p | 1 on trim_p | 4 on trim_p |
-| model 50% point | 1.855 fC | 2.045 fC | 1.676 fC |
-| transistor threshold | 1.770 fC | 1.990 fC | 1.550 fC |
-| threshold_error_fc (limit 0.3) | 0.085 | 0.055 | 0.126 |
-| transistor_residue_mv | 0.59 | 0.48 | 0.74 |
-| scurve_width_fc | 0.148 | 0.151 | 0.148 |
-| dispersion_fc (stretch limit 0.4) | 0.177 | 0.184 | 0.163 |
-| CPU s of the bench | 162 | 163 | 160 |
+| gain_mv_per_fc | 2.482 | 2.258 | 2.754 |
+| pedestal_mv | -0.011 | -0.001 | -0.035 |
+| follower_gain | 0.985 | 0.965 | 0.988 |
+| dac_step_mv | 1.227 | 1.228 | 1.225 |
+| trim_step_mv (latch_step_mv at the latch input) | 0.76 (0.75) | 0.68 (0.66) | 0.76 (0.75) |
+| unit_ratio, trim_range_mv | 0.0034, 35.8 | 0.0023, 33.7 | 0.0024, 37.5 |
+| noise_mv, enc_fc | 0.303, 0.122 | 0.275, 0.122 | 0.356, 0.129 |
+| calibration codes, side | 3 on trim_p | 2 on trim_p | 5 on trim_p |
+| model 50% point | 1.828 fC | 2.026 fC | 1.654 fC |
+| transistor threshold | 1.810 fC | 1.990 fC | 1.670 fC |
+| threshold_error_fc (limit 0.3) | 0.018 | 0.036 | 0.016 |
+| transistor_residue_mv | 0.43 | 0.42 | 0.34 |
+| scurve_width_fc | 0.153 | 0.152 | 0.153 |
+| dispersion_fc (stretch limit 0.4) | 0.177 | 0.174 | 0.159 |
+| CPU s of the bench | 345 | 342 | 348 |
 
-The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.76, 0.72 and 0.78 mV on trim_p), and the error can reach trim_step / (2 gain), 0.14 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
+The channels of the sign-off corners carry no mismatch, so each ends calibration with one residue, while the model's 50% point is that of a residue spread over the whole step. transistor_residue_mv is the residue that puts the model's threshold exactly on the transistors' one. It lies inside the model's span at every corner (0 to 0.76, 0.68 and 0.76 mV on trim_p), and the error can reach trim_step / (2 gain), 0.14 to 0.16 fC, for this reason alone. The bisection adds 0.01 fC of resolution. The charge that each trial's pulse carried, integrated from the ammeter in series with the pulse source, was within 0.003 fC of its nominal value.
 
-With the block figures from the sign-off decks, one corner costs 343 CPU s at tt: gain 6 s, latch 91 s, range 119 s, noise 4 s, DAC 7 s and the channel bisection 114 s (`signoff sim signoff/segcal.toml scurve --corner tt --samples 0 -j 1`, 2026-12-23, which gave threshold_error_fc 0.010 fC and dispersion_fc 0.186 fC). The latch and range decks each run three bench searches of the extracted latch, which the former latch deck did in one transient. The CPU time of the bench, before it took its block figures from the sign-off decks, divided into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 500 CPU s (`/usr/bin/time make scurve JOBS=2`). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
+With the block figures from the sign-off decks, one corner costs 343 CPU s at tt: gain 6 s, latch 91 s, range 119 s, noise 4 s, DAC 7 s and the channel bisection 114 s (`signoff sim signoff/segcal.toml scurve --corner tt --samples 0 -j 1`, 2026-12-23, which gave threshold_error_fc 0.010 fC and dispersion_fc 0.186 fC). The latch and range decks each run three bench searches of the extracted latch, which the former latch deck did in one transient. The CPU time of the bench, before it took its block figures from the sign-off decks, divided into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 1,050 CPU s and 6 minutes (`/usr/bin/time make scurve JOBS=3`, 2026-12-24, with other runs on the machine). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
 
 The ss channel run of that folder was rerun by hand with its inner nodes saved. Calibration ran two searches, both with a flagged sign decision, and ended at 170 ns with both banks at code 0, so the side is trim_p. The first release came at 220 ns, and dac_out had settled at code 4 by the first deciding edge at 275 ns. amp_out stood at 350.111 mV before every release, within 1 uV from trial to trial. The trials went 2.28 (hit), 1.64, 1.96, 2.12 (no hit), 2.20 (hit), 2.16 (no hit) and 2.18 fC (hit), so the threshold lies between 2.16 and 2.18 fC. At those two charges sfp - sfn stood at +0.020 and +0.059 mV at the deciding edge. At 2.18 fC the latch and its SR latch took 4.15 ns from the edge to flag, against the 5 ns after which the sequencer and the calibration logic read hit. The DAC step at the clock edge, where the latch samples it, was 0.02 mV below its mean at ss, because the clocked latch kicks sfp, sfn and the nodes behind them every cycle.
 
@@ -89,7 +89,7 @@ You fit the model at the three corners, copy the parameters to `model/params` an
 make scurve
 ```
 
-It takes about 500 CPU s and 6 minutes with `JOBS=2`. The bench alone runs at one corner with `signoff sim signoff/segcal.toml scurve --corner ss --samples 0 --out build/scurve_ss`. With `--at blocks_only=1` it stops after the block fit and writes `params.json`, and with `--at gain_only=1` it runs the gain deck alone. Any failed simulation, unread file or result outside its span stops the bench with a message and a non-zero exit.
+It takes about 1,050 CPU s and 6 minutes with `JOBS=3`. The bench alone runs at one corner with `signoff sim signoff/segcal.toml scurve --corner ss --samples 0 --out build/scurve_ss`. With `--at blocks_only=1` it stops after the block fit and writes `params.json`, and with `--at gain_only=1` it runs the gain deck alone. Any failed simulation, unread file or result outside its span stops the bench with a message and a non-zero exit.
 
 `tests/test_model.py` checks the equations against hand-computed and integrated cases, the readers against known and garbled inputs, the sequencer in Icarus (`tests/cases/scurve_sequencer_tb.sv`), and the planted fault of the feedback capacitor. That fault test runs the gain deck on a patched copy of the project and on a clean one, and requires the gain to fall by the ratio of the two capacitors (1.259) within 3% and the model's 50% point to rise by the same ratio within 5%. The whole file takes about 15 CPU s, nearly all of it in that test.
 
