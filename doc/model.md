@@ -79,7 +79,7 @@ The channels of the sign-off corners carry no mismatch, so each ends calibration
 
 With the block figures from the sign-off decks, one corner costs 343 CPU s at tt: gain 6 s, latch 91 s, range 119 s, noise 4 s, DAC 7 s and the channel bisection 114 s (`signoff sim signoff/segcal.toml scurve --corner tt --samples 0 -j 1`, 2026-12-23, which gave threshold_error_fc 0.010 fC and dispersion_fc 0.186 fC). The latch and range decks each run three bench searches of the extracted latch, which the former latch deck did in one transient. The CPU time of the bench, before it took its block figures from the sign-off decks, divided into the front-end deck (3 to 6 s), the noise and DAC decks (3 to 5 s), the latch searches (45 to 66 s) and the channel bisection (84 to 131 s). The whole of `make scurve` took 1,050 CPU s and 6 minutes (`/usr/bin/time make scurve JOBS=3`, 2026-12-24, with other runs on the machine). The machine was shared with other runs, and earlier runs of the bench with one more bisection trial took 160 to 234 CPU s a corner, so expect the CPU time to vary by about a fifth with load.
 
-The ss channel run of that folder was rerun by hand with its inner nodes saved. Calibration ran two searches, both with a flagged sign decision, and ended at 170 ns with both banks at code 0, so the side is trim_p. The first release came at 220 ns, and dac_out had settled at code 4 by the first deciding edge at 275 ns. amp_out stood at 350.111 mV before every release, within 1 uV from trial to trial. The trials went 2.28 (hit), 1.64, 1.96, 2.12 (no hit), 2.20 (hit), 2.16 (no hit) and 2.18 fC (hit), so the threshold lies between 2.16 and 2.18 fC. At those two charges sfp - sfn stood at +0.020 and +0.059 mV at the deciding edge. At 2.18 fC the latch and its SR latch took 4.15 ns from the edge to flag, against the 5 ns after which the sequencer and the calibration logic read hit. The DAC step at the clock edge, where the latch samples it, was 0.02 mV below its mean at ss, because the clocked latch kicks sfp, sfn and the nodes behind them every cycle.
+The ss channel run of `signoff run signoff/segcal.toml -j 5` of 2026-12-23, on the amplifier before its large-signal repair, was rerun by hand with its inner nodes saved. Calibration ran two searches, both with a flagged sign decision, and ended at 170 ns with both banks at code 0, so the side is trim_p. The first release came at 220 ns, and dac_out had settled at code 4 by the first deciding edge at 275 ns. amp_out stood at 350.111 mV before every release, within 1 uV from trial to trial. The trials went 2.28 (hit), 1.64, 1.96, 2.12 (no hit), 2.20 (hit), 2.16 (no hit) and 2.18 fC (hit), so the threshold lies between 2.16 and 2.18 fC. At those two charges sfp - sfn stood at +0.020 and +0.059 mV at the deciding edge. At 2.18 fC the latch and its SR latch took 4.15 ns from the edge to flag, against the 5 ns after which the sequencer and the calibration logic read hit. The DAC step at the clock edge, where the latch samples it, was 0.02 mV below its mean at ss, because the clocked latch kicks sfp, sfn and the nodes behind them every cycle.
 
 ## Running it
 
