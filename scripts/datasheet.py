@@ -39,6 +39,9 @@ NETLIST = {
     "channel": "latch extracted",
     "trim": "latch extracted",
     "latency": "latch extracted",
+    "latency_trimmed": "latch extracted",
+    "settle": "schematic, latch extracted as load",
+    "carry": "latch extracted",
     "power": "latch extracted",
     "range": "latch extracted",
     "memory": "latch extracted",
@@ -220,7 +223,10 @@ def results_table(summary_rows, row_benches):
     for row in summary_rows:
         if row["Row"] not in row_benches:
             raise DataError(f"no row of the configuration is about {row['Row']!r}")
-        netlist = NETLIST.get(row_benches[row["Row"]][1], "")
+        bench = row_benches[row["Row"]][1]
+        if bench not in NETLIST:
+            raise DataError(f"the datasheet does not know which netlist the {bench} bench holds")
+        netlist = NETLIST[bench]
         unit = f" {row['Unit']}" if row["Unit"] else ""
         worst_text = f"{row['Worst']}{unit}" if row["Worst"] else "none"
         lines.append(f"| {row['Row']} | {row['Limit']}{unit} | {worst_text} | {row['Where']} | {netlist} | {row['Status']} |")

@@ -37,43 +37,19 @@ The logic's clock passes the kit's clock gate (sg13g2_lgcp_1), which is open onl
 
 ## Results
 
-The figures are from `signoff run signoff/segcal.toml -j 5` of 2026-12-23 (SIGNOFF PASS, 26 of 26 rows and 3 of 3 planted faults) and `signoff run signoff/latch.toml -j 5` of the same day, at the tt, ss and ff corners of the specification, 0 and 85 C where the row asks for both. The latch is the extraction of its drawn layout in every bench that holds it; the amplifier, the follower pair and the DAC are schematics with junction areas and estimated wire loads. The sign-off's own table marks every row of this configuration as met on the schematic for that reason, and the netlist column says which rows hold the extracted latch. The worst figure is given, with the spread of the others in parentheses.
+Every row of the specification and of the project passes: `signoff run signoff/segcal.toml -j 5` of 2026-12-24 ended with SIGNOFF PASS (35 of 35 rows and 3 of 3 planted faults), and `signoff run signoff/latch.toml -j 5` of the same day with SIGNOFF PASS. The latch is the extraction of its drawn layout in every bench that holds it, and the amplifier, the follower pair and the DAC are schematics with junction areas and estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from those two runs and `make mc` and gives every row with its worst corner, the spread and the netlist, so the README keeps only the headline figures of the same runs:
 
-| Row | Limit | Worst figure | Where | Netlist |
-|---|---|---|---|---|
-| gain | 2.2 to 2.8 mV/fC | 2.7565 mV/fC (2.2571 to 2.7565) | ff, 100 fF, 0 C | schematic, latch extracted as load |
-| phase_margin | at least 55 deg | 63.1 deg (63.1 to 69.9) | ff, 100 fF, 0 C, in reset | schematic, latch extracted as load |
-| noise | at most 0.15 fC | 0.139 fC, estimate from .noise at v(sfp, sfn) | ss, 300 fF, 85 C | schematic, latch extracted as load |
-| hit_typ, hit | 10 of 10 | 10 in every run | tt, ss and ff, 100 and 300 fF | latch extracted |
-| quiet_typ, quiet | no flag in 100 cycles | 0 in every run | tt, ss and ff, 100 and 300 fF | latch extracted |
-| offset | within 1.5 mV | 0.75 mV (-0.70 to 0.75) | ss, 85 C, sample 18 of 40 | latch extracted |
-| latency | at most 25 ns | 21.63 ns (17.30 to 21.63), banks empty | ss, 300 fF, 85 C | latch extracted |
-| power | at most 250 uW | 211.0 uW, analog channel; 213.8 uW with the idle logic | tt | latch extracted |
-| inl (stretch) | at most 2 % | 1.09 % | ss | schematic, latch extracted as load |
-| model_agreement | at most 0.3 fC | 0.126 fC (0.055 to 0.126) | ff | model against the channel, latch extracted |
-| dispersion (stretch) | at most 0.4 fC | 0.184 fC (0.163 to 0.184) | ss | model |
-| logic_bench, logic_reset | no failed check, no unknown output | 0, 0 | Icarus | RTL |
-| setup_slack, hold_slack | at least 0 ns | 0.487 ns (slow), 0.148 ns (fast) | Liberty corners | routed standard cells |
-| route_violations | none | 0 | | routed standard cells |
-| open_loop_gain | at least 60 dB | 66.8 dB (66.8 to 75.4) | ss, 85 C | schematic |
-| gain_wired, 5 fF from in to out | 2.2 to 2.8 mV/fC | 2.2294 mV/fC (2.2294 to 2.7227) | ss, 100 fF, 85 C | schematic, latch extracted as load |
-| idle_power | at most 10 uW | 2.83 uW | typical Liberty | routed standard cells |
-| phase_margin_reset | at least 55 deg | 64.8 deg | ff, 100 fF | schematic, latch extracted as load |
-| trim_range | at least 30 mV each way | 32.25 mV (32.25 to 33.5) | ss, 0 C | latch extracted |
-| channel_trim_hit, channel_trim_quiet | 10 of 10, no flag | 10, 0 (trim_n code 23) | ss, vlo 17 mV above vref | latch extracted |
-| latency_trimmed | at most 25 ns | 22.52 ns (21.08 at 0 C), trim_n code 23 | ss, 300 fF, 85 C, vlo 17 mV above vref | latch extracted |
-| latch_memory | no decision that differs from the one before, of 16 | 0 | ss, 0 and 85 C | latch extracted |
-| dac_settle | at most 85 ns | 54.8 ns | ss | schematic |
-
-The rows from open_loop_gain on are the project's own. The drawn latch's own rows are in the latch configuration:
-
-| Row | Limit | Worst figure | Where |
+| Figure | Limit | Worst | Where |
 |---|---|---|---|
-| trim_step, one unit from an empty bank at the latch input | at most 0.9 mV | 0.790 mV (0.692 to 0.790) | ff, 85 C |
-| offset_drawn, the empty latch's trip without mismatch | within 0.3 mV | 0.079 mV (0.039 to 0.079) | ff, 85 C |
-| bank_carry, the largest carry of either bank in unit steps | at most 1.25 | 1.108 (1.029 to 1.108) | ff, 0 C |
+| gain | 2.2 to 2.8 mV/fC | 2.2563 to 2.756 mV/fC | ss and ff |
+| noise, estimate from .noise | at most 0.15 fC | 0.147 fC | ss, 300 fF, 85 C |
+| offset after trim, 40 seeds | within 1.5 mV | 0.75 mV | ss, 85 C |
+| latency, 40 fC at the worst phase | at most 25 ns | 20.86 ns, 22.14 ns with the bank that calibration leaves | ss, 300 fF, 85 C |
+| power, logic idle | at most 250 uW | 241.5 uW, and 2.86 uW of gated logic | tt |
+| amp_out 150 ns after a 1.1 pF array meets it after 120 fC | within 39 uV | 26.3 uV | ss, 300 fF, 85 C |
+| latch decision 0.1 mV past the trip with a full bank | at most 5.2 ns, the flow's budget for hit | 5.008 ns | ss, 85 C |
 
-The latency with the bank that calibration leaves, 22.52 ns at ss, 300 fF and 85 C, keeps 2.48 ns of margin to the 25 ns row, short of the 3 ns aimed at; `signoff/pending` lists it. With vlo 30 mV above vref, which calibration meets with trim_n code 47 (42 of the bank's 56 units), the same bench gave 22.65 ns (`signoff sim signoff/segcal.toml latency_trimmed --corner ss --at temp=85 --at cdet=300f --at vlo_shift=30m --samples 0`, 2026-12-23, before the decks took reltol=1e-3). `make mc CORNER=ss VDD=1.08 SEEDS=40 JOBS=3` of 2026-12-23 (6,085 CPU s) gave a trimmed sigma of 0.34 mV (0 C) and 0.38 mV (85 C) and a worst residue of 0.75 mV, against an untrimmed sigma of 5.4 to 5.5 mV and a worst of 14.5 mV; the datasheet gives the table. The datasheet, `doc/datasheet.md`, gives the power of each block and the rest of the results as a user guide, with plots.
+`signoff/pending` lists what is still open, each with its reason and best figure.
 
 ![Drawn latch](doc/plots/segcal_latch_layout.png)
 
@@ -121,29 +97,46 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 ## Run time
 
-CI may run on a 2-core machine and is stopped at 120 minutes, so the benches are held to their CPU time; `.ci/run` prints the CPU seconds of the build, the tests, each configuration and the total against its budget of 10,800 s. The trim, range, latch and carry decks find their trips by successive approximation through d_cosim, and the latency decks bisect the pulse phase in one transient of trials. The note "Bench cost: trip searches and a looser tolerance" gives the method.
+CI may run on a 2-core machine, or one up to three times slower, and is stopped at 120 minutes, so the benches are held to their CPU time. `.ci/run` first times the gain bench at tt (`signoff sim signoff/segcal.toml gain --corner tt --samples 0`, 8 runs), and then prints the CPU seconds of the build, the tests and each configuration, the total against its budget of 10,800 s and as a multiple of that gain bench against a budget of 110, its wall time and the least time that two cores of the same speed would need. The multiple holds from one machine of this kind to the next. The trim, range, latch and carry decks find their trips by successive approximation through d_cosim, and the latency decks bisect the pulse phase in one transient of trials. The note "Bench cost: trip searches and a looser tolerance" gives the method and the side-by-side runs that show which cuts left every figure in place.
 
-The table gives the CPU seconds of one run of each bench, measured with `/usr/bin/time -f "%U %S"` on single `signoff sim` runs of 2026-12-23 at the corner named (ss, 300 fF and 85 C for the latency benches), except the s-curve figure, which is the CPU time that the bench prints in the sign-off run, and the flow, which is `/usr/bin/time` of `flow/run.sh` from an empty folder.
+Timed on 2026-12-24 on this kind of machine (8 cores), with `/usr/bin/time` around each command and other runs sharing the machine (load 6 to 12), so the wall times are upper bounds:
+
+| Command | CPU s | Wall time |
+|---|---|---|
+| gain bench at tt, the reference (quiet machine, 2026-12-23) | 68 | |
+| `signoff run signoff/segcal.toml -j 5` | 9,039 | 33 min 35 s |
+| `signoff run signoff/latch.toml -j 5` | 1,839 | 7 min 14 s |
+| `make test` | 640 | 27 min 5 s |
+| `make scurve JOBS=3` | 1,050 | 6 min 4 s |
+| `make mc CORNER=ss VDD=1.08 SEEDS=40 JOBS=3` | 5,702 | 34 min 20 s |
+| `make typ JOBS=5` | TYP_CPU | TYP_WALL |
+| `.ci/run` on a clean clone | CI_CPU | CI_WALL |
+
+The parts of `.ci/run` above add up to about CI_SUM CPU s, CI_MULT times the gain bench, over the budget of 110 that `signoff/pending` records. On 2 cores of this speed it needs at least CI_TWO minutes.
+
+The table gives the CPU seconds of one run of each bench, from single `signoff sim` runs of 2026-12-23 and 2026-12-24 at the corner named (the notes "Bench cost: trip searches and a looser tolerance" and "Charge amplifier: large hits" give the commands), except the s-curve figure, which the bench prints in `make scurve`, and the flow, which is `/usr/bin/time` of `flow/run.sh` from an empty folder.
 
 | Bench | Runs in a sign-off run | CPU s a run |
 |---|---|---|
 | gain | 24 | 7 (tt) |
-| loop | 18 | 7 (tt) |
+| loop | 33 | 10 to 13 (tt) |
 | noise | 3 | 5 (ss) |
-| linearity | 3 | 55 (ss) |
-| dac | 3 | 6 (ss) |
-| channel | 8 | 187 (tt; a run of the earlier landing, with a 55 ns wait before release) |
-| trim | 80 (ss only) | 35 (ss; a run of the earlier landing) |
-| latency | 12 | 75 (ss) |
-| latency_trimmed | 2 (ss only) | 115 (ss) |
-| power | 1 | 220 (tt) |
-| range | 2 (ss only) | 81 (ss) |
+| linearity | 12 | 67 (tt) |
+| settle | 2 | 26 (ss), 27 (ff) |
+| dac | 6 | 7 to 9 (ss) |
+| decision | 1 | 81 (ss, 85 C) |
+| channel | 8 | 154 (tt), 155 (ss, 85 C, vlo 17 mV above vref) |
+| trim | 80 (ss only) | 47 (tt), 353 for eight seeds at ss, 0 C |
+| latency | 12 | 83 to 93 (ss) |
+| latency_trimmed | 2 (ss only) | 136 to 195 (ss) |
+| power | 1 | 154 to 163 (tt) |
+| range | 2 (ss only) | 99 (tt) |
 | memory | 2 (ss only) | 65 (ss) |
-| scurve | 3 | 162 (ss) |
+| scurve | 3 | 342 to 348 |
 | logic | 1 | 2 (no corner) |
-| flow | 1 | 193 (no corner) |
-| latch (latch configuration) | 6 | 100 (ss) |
-| carry (latch configuration) | 4 (ss and ff) | 224 to 247 |
+| flow | 1 | 285 to 305 (no corner) |
+| latch (latch configuration) | 6 | 76 (tt) |
+| carry (latch configuration) | 4 (ss and ff) | 259 (ss, 0 C) to 317 (tt) |
 
 ## Files
 
