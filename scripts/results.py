@@ -129,8 +129,14 @@ def bench_names(config, decks_only=True):
 
 
 def row_names(config):
-    """{table text: short name} of every row, the table text being the about or else the name."""
-    return {row.get("about") or row["name"]: row["name"] for row in read_config(config).get("spec", [])}
+    """{table text: [short names]} of every row, the table text being the about or else the name.
+
+    Rows that differ only in their corners can share one text, so a text can have several names.
+    """
+    names = {}
+    for row in read_config(config).get("spec", []):
+        names.setdefault(row.get("about") or row["name"], []).append(row["name"])
+    return names
 
 
 def main(argv):

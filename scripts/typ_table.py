@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from scripts.results import ResultError, read_table, row_names
+from scripts.results import ResultError, read_table, read_values, row_names
 
 CELL_LINE = re.compile(r"^\* (segcal_\w+)(, extracted by Magic)?\s*$")
 
@@ -37,6 +37,15 @@ def timed_out(folder, bench):
     return log.is_file() and bool(TIME_LIMIT.search(log.read_text(errors="replace")))
 
 
+def short_name(row, candidates, bench_folder):
+    """The row's short name; of several rows with one text, the one whose figures hold its point."""
+    if len(candidates) <= 1:
+        return candidates[0] if candidates else ""
+    values = read_values(bench_folder / "spec" / "values.csv")
+    matching = [name for name in candidates if any(where == row["Where"] for where, _, _ in values.get(name, []))]
+    return matching[0] if len(matching) == 1 else ""
+
+
 def summary(folder, benches, names=None):
     """Markdown table of every row and the verdict line.
 
@@ -60,7 +69,7 @@ def summary(folder, benches, names=None):
             continue
         for row in rows:
             counted += 1
-            name = names.get(row["Row"], "")
+            name = short_name(row, names.get(row["Row"], []), bench_folder)
             label = f"{bench}: {name or row['Row']}"
             status = row["Status"]
             if status.startswith("not measured"):

@@ -60,4 +60,4 @@ def test_config_benches_and_row_names(tmp_path):
                       '[[bench]]\nname = "logic"\ncommand = "make logic"\n[[spec]]\nname = "own"\nfigure = "gain.h"\nmax = 2\n')
     assert results.bench_names(config) == ["gain"]
     assert results.bench_names(config, decks_only=False) == ["gain", "logic"]
-    assert results.row_names(config) == {"Charge gain": "gain", "own": "own"}
+    assert results.row_names(config) == {"Charge gain": ["gain"], "own": ["own"]}

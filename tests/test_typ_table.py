@@ -3,7 +3,7 @@
 from scripts import typ_table
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-NAMES = {"Charge gain": "gain", "Power": "power"}
+NAMES = {"Charge gain": ["gain"], "Power": ["power"]}
 
 
 def bench(folder, name, rows, extracted=True, log=""):
@@ -70,3 +70,17 @@ def test_garbled_table_fails(tmp_path):
     bench(tmp_path, "gain", ["Charge gain | 2.48 | met"])
     table, verdict, problems = typ_table.summary(tmp_path, ["gain"])
     assert problems and "a row of 3 cells" in problems[0]
+
+
+def test_rows_with_one_text_take_their_names_from_the_values(tmp_path):
+    print("naming two rows that share one text by the points of their figures")
+    text = "Settling after 120 fC"
+    bench(tmp_path, "settle", [f"{text} | at most 39 | 7.8 | uV | ss temp=85 | 7.8 | 7.8 | met on the schematic",
+                               f"{text} | at most 39 | 2 | uV | ff temp=0 | 2 | 2 | met on the schematic"])
+    (tmp_path / "settle" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nsettle_slow,ss temp=85,7.8,uV,schematic\nsettle_fast,ff temp=0,2.0,uV,schematic\n")
+    table, verdict, problems = typ_table.summary(tmp_path, ["settle"], {text: ["settle_slow", "settle_fast"]})
+    print(table)
+    assert verdict == "typical check: all 2 rows met"
+    assert f"| settle | settle_slow | {text} | at most 39 | 7.8 |" in table
+    assert f"| settle | settle_fast | {text} | at most 39 | 2 |" in table

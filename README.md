@@ -109,7 +109,7 @@ Timed on 2026-12-24 on this kind of machine (8 cores), with `/usr/bin/time` arou
 | `make test` | 640 | 27 min 5 s |
 | `make scurve JOBS=3` | 1,050 | 6 min 4 s |
 | `make mc CORNER=ss VDD=1.08 SEEDS=40 JOBS=3` | 5,702 | 34 min 20 s |
-| `make typ JOBS=5` | TYP_CPU | TYP_WALL |
+| `make typ JOBS=5` on a clean clone (28 rows met, with the verdict line) | 2,534 | 12 min 33 s |
 | `.ci/run` on a clean clone | CI_CPU | CI_WALL |
 
 The parts of `.ci/run` above add up to about CI_SUM CPU s, CI_MULT times the gain bench, over the budget of 110 that `signoff/pending` records. On 2 cores of this speed it needs at least CI_TWO minutes.
