@@ -112,7 +112,7 @@ Timed on 2026-12-24 on this kind of machine (8 cores), with `/usr/bin/time` arou
 | `make typ JOBS=5` on a clean clone (28 rows met, with the verdict line) | 2,534 | 12 min 33 s |
 | `.ci/run` on a clean clone of commit 47114cf, with an empty HOME and the machine otherwise quiet: build 4, reference 62, tests 492, latch 1,538, segcal 7,928 | 10,025 | 26 min 21 s |
 
-That run printed 161.7 times its own gain bench at tt (62 CPU s), under the budget of 10,800 CPU s but over the budget of 110 gain benches, which `signoff/pending` records. On 2 cores of the same speed it needs at least 83 minutes, and a machine three times slower would pass CI's 120 minutes.
+That run printed 161.7 times its own gain bench at tt (62 CPU s), under the budget of 10,800 CPU s but over the budget of 110 gain benches, which `signoff/pending` records. On 2 cores of the same speed it needs at least 83 minutes. On 8 cores of a machine three times slower it would need about 80 minutes, and on 2 cores of such a machine it would run past CI's 120 minutes.
 
 The table gives the CPU seconds of one run of each bench, from single `signoff sim` runs of 2026-12-23 and 2026-12-24 at the corner named (the notes "Bench cost: trip searches and a looser tolerance" and "Charge amplifier: large hits" give the commands), except the s-curve figure, which the bench prints in `make scurve`, and the flow, which is `/usr/bin/time` of `flow/run.sh` from an empty folder.
 
