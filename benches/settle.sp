@@ -18,11 +18,84 @@ Cdet pad 0 {cdet}
 Idet pad 0 pwl(0 0 50n 0 51n {q/10n} 60n {q/10n} 61n 0)
 
 * array stand-in
-* 512 units of 2.2 fF, top plates on vcm and bottom plates held at vlo until tconn, when they
+* 512 units of 2.2 fF, each its own instance in eight segments of 64, top plates on vcm and bottom plates held at vlo until tconn, when they
 * leave vlo and meet amp_out through a transmission gate
 Vcm vcm_s 0 0.85
 Rcm vcm_s vcm {rreference}
-XARRAY vcm plates cap_cmim w=1.15u l=1.15u m=512
+.subckt array_segment top plates
+XU0 top plates cap_cmim w=1.15u l=1.15u
+XU1 top plates cap_cmim w=1.15u l=1.15u
+XU2 top plates cap_cmim w=1.15u l=1.15u
+XU3 top plates cap_cmim w=1.15u l=1.15u
+XU4 top plates cap_cmim w=1.15u l=1.15u
+XU5 top plates cap_cmim w=1.15u l=1.15u
+XU6 top plates cap_cmim w=1.15u l=1.15u
+XU7 top plates cap_cmim w=1.15u l=1.15u
+XU8 top plates cap_cmim w=1.15u l=1.15u
+XU9 top plates cap_cmim w=1.15u l=1.15u
+XU10 top plates cap_cmim w=1.15u l=1.15u
+XU11 top plates cap_cmim w=1.15u l=1.15u
+XU12 top plates cap_cmim w=1.15u l=1.15u
+XU13 top plates cap_cmim w=1.15u l=1.15u
+XU14 top plates cap_cmim w=1.15u l=1.15u
+XU15 top plates cap_cmim w=1.15u l=1.15u
+XU16 top plates cap_cmim w=1.15u l=1.15u
+XU17 top plates cap_cmim w=1.15u l=1.15u
+XU18 top plates cap_cmim w=1.15u l=1.15u
+XU19 top plates cap_cmim w=1.15u l=1.15u
+XU20 top plates cap_cmim w=1.15u l=1.15u
+XU21 top plates cap_cmim w=1.15u l=1.15u
+XU22 top plates cap_cmim w=1.15u l=1.15u
+XU23 top plates cap_cmim w=1.15u l=1.15u
+XU24 top plates cap_cmim w=1.15u l=1.15u
+XU25 top plates cap_cmim w=1.15u l=1.15u
+XU26 top plates cap_cmim w=1.15u l=1.15u
+XU27 top plates cap_cmim w=1.15u l=1.15u
+XU28 top plates cap_cmim w=1.15u l=1.15u
+XU29 top plates cap_cmim w=1.15u l=1.15u
+XU30 top plates cap_cmim w=1.15u l=1.15u
+XU31 top plates cap_cmim w=1.15u l=1.15u
+XU32 top plates cap_cmim w=1.15u l=1.15u
+XU33 top plates cap_cmim w=1.15u l=1.15u
+XU34 top plates cap_cmim w=1.15u l=1.15u
+XU35 top plates cap_cmim w=1.15u l=1.15u
+XU36 top plates cap_cmim w=1.15u l=1.15u
+XU37 top plates cap_cmim w=1.15u l=1.15u
+XU38 top plates cap_cmim w=1.15u l=1.15u
+XU39 top plates cap_cmim w=1.15u l=1.15u
+XU40 top plates cap_cmim w=1.15u l=1.15u
+XU41 top plates cap_cmim w=1.15u l=1.15u
+XU42 top plates cap_cmim w=1.15u l=1.15u
+XU43 top plates cap_cmim w=1.15u l=1.15u
+XU44 top plates cap_cmim w=1.15u l=1.15u
+XU45 top plates cap_cmim w=1.15u l=1.15u
+XU46 top plates cap_cmim w=1.15u l=1.15u
+XU47 top plates cap_cmim w=1.15u l=1.15u
+XU48 top plates cap_cmim w=1.15u l=1.15u
+XU49 top plates cap_cmim w=1.15u l=1.15u
+XU50 top plates cap_cmim w=1.15u l=1.15u
+XU51 top plates cap_cmim w=1.15u l=1.15u
+XU52 top plates cap_cmim w=1.15u l=1.15u
+XU53 top plates cap_cmim w=1.15u l=1.15u
+XU54 top plates cap_cmim w=1.15u l=1.15u
+XU55 top plates cap_cmim w=1.15u l=1.15u
+XU56 top plates cap_cmim w=1.15u l=1.15u
+XU57 top plates cap_cmim w=1.15u l=1.15u
+XU58 top plates cap_cmim w=1.15u l=1.15u
+XU59 top plates cap_cmim w=1.15u l=1.15u
+XU60 top plates cap_cmim w=1.15u l=1.15u
+XU61 top plates cap_cmim w=1.15u l=1.15u
+XU62 top plates cap_cmim w=1.15u l=1.15u
+XU63 top plates cap_cmim w=1.15u l=1.15u
+.ends array_segment
+XSEG0 vcm plates array_segment
+XSEG1 vcm plates array_segment
+XSEG2 vcm plates array_segment
+XSEG3 vcm plates array_segment
+XSEG4 vcm plates array_segment
+XSEG5 vcm plates array_segment
+XSEG6 vcm plates array_segment
+XSEG7 vcm plates array_segment
 Vpre pre_s 0 pwl(0 {vdd} {tconn-0.5n} {vdd} {tconn-0.3n} 0)
 Rpre pre_s pre {rlogic}
 Vcon con_s 0 pwl(0 0 {tconn} 0 {tconn+0.2n} {vdd})
