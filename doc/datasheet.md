@@ -201,6 +201,6 @@ These items are open and listed in `signoff/pending`, which CI prints:
 - `mc_200`: make mc CORNER=ss VDD=1.08 SEEDS=200 has not been run: at the 6,085 CPU s that 40 seeds took on 2026-12-23 it needs about 30,000 CPU s; only the 40-seed run is recorded in the README and the datasheet
 - `trim_hit_on_last_case`: tests/cases/trim_hit_on_last.toml expects trim_p 5, the undisturbed code of the binary bank; on the redundant bank (bits of 1, 2, 4, 7, 14 and 28 units) the run without the hit ends on trim_p 8 with bit 0 clear, so the hit on the last decision changes nothing and the case ends on 8 (make test, 2026-12-23); it is kept as a listed miss, and tests/cases/trim_hit_on_last_odd.toml (vlo 3 mV below vref, first search 6, second 7, 7 loaded) holds the one-step rule on the new bank
 - `trim_vlo_above_case`: tests/cases/trim_vlo_above.toml expects calibration with vlo 3 mV above vref to load trim_n; since the amplifier's sinks were raised, the chain's own offset at tt is about -2.5 mV (trim bench with cal=0, 2026-12-24), so 3 mV leaves 0.5 mV, less than one trim step, and calibration ends with both banks empty (0.5 mV residue, within the offset row); it is kept as a listed miss, the cause of the offset is open (note "Charge amplifier: systematic offset after the large-signal repair"), and tests/cases/trim_vlo_above_far.toml (6 mV) holds the trim_n path
-- `charge_adc`: the 10-bit SAR ADC of the plan (array, SAR logic, its model and the adc_agreement, adc_conversion_ns, adc_energy_pj, adc_reference_lsb, adc_dnl_lsb, adc_inl_lsb and adc_enob rows with their benches) is not built yet
+- `charge_adc`: the 10-bit SAR charge ADC (array, SAR logic, its model and the adc_agreement, adc_conversion_ns, adc_energy_pj, adc_reference_lsb, adc_dnl_lsb, adc_inl_lsb and adc_enob rows with their benches) is not built yet
 - `drawn_front_end`: the amplifier, the follower pair and the threshold DAC are schematics with junction areas and estimated wire loads; their layouts, extractions and own configurations (csa, follower, dac) are not built yet
 - `ci_cost`: the CPU time of .ci/run is over its budget of 110 gain benches at tt: .ci/run on a clean clone of commit 47114cf (2026-12-24, machine otherwise quiet) took 10,025 CPU s, 161.7 times its own gain bench (62 CPU s), with segcal 7,928, latch 1,538 and tests 492, and 26 min 21 s on 8 cores; the shared setup, the shorter power average, the channel test cases at 20 quiet cycles and the carry deck's early stop took about 450 CPU s off, and the tighter time steps and reltol=1e-3 that were tried moved a figure (note "Bench cost: trip searches and a looser tolerance"); the offset, latency and inl rows alone are 104 runs that the lock fixes
