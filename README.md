@@ -44,7 +44,7 @@ Every row of the specification and of the project passes: `signoff run signoff/s
 | gain | 2.2 to 2.8 mV/fC | 2.2563 to 2.756 mV/fC | ss and ff |
 | noise, estimate from .noise | at most 0.15 fC | 0.147 fC | ss, 300 fF, 85 C |
 | offset after trim, 40 seeds | within 1.5 mV | 0.75 mV | ss, 85 C |
-| latency, 40 fC at the worst phase | at most 25 ns | 20.86 ns, 22.14 ns with the bank that calibration leaves | ss, 300 fF, 85 C |
+| latency, 40 fC at the worst phase, 10 ns pulse | at most 25 ns | 20.86 ns, 22.14 ns with the bank that calibration leaves | ss, 300 fF, 85 C |
 | power, logic idle | at most 250 uW | 241.5 uW, and 2.86 uW of gated logic | tt |
 | amp_out 150 ns after a 1.1 pF array meets it after 120 fC | within 39 uV | 26.3 uV | ss, 300 fF, 85 C |
 | latch decision 0.1 mV past the trip with a full bank | at most 5.2 ns, the flow's budget for hit | 5.008 ns | ss, 85 C |

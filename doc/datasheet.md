@@ -46,11 +46,11 @@ The channel is `cells/segcal_channel.spice`. The calibration logic `rtl/segcal_c
 | Pad capacitance | 100 fF to 300 fF |
 | Bias currents | 5 uA into ibias_csa and into ibias_sf |
 | Threshold | thr_code times 0.5 fC, nominal (2 fC at code 4) |
-| Input charge | negative pulses, 4 fC to 120 fC for the linear range |
+| Input charge | negative current pulses 10 ns long with 1 ns edges, the shape of every pulse behind the figures of this page; 4 fC to 120 fC for the linear range |
 
 ## Normal operation
 
-Once calibrated and released, the amplifier's output rises by about 2.5 mV for each fC drawn from the pad and stays there until you reset it. The DAC puts the threshold at thr_code steps of 1.25 mV above the reset level, which is 0.5 fC a code at the nominal gain. The latch compares the two through the follower pair at every rising clock edge, and hit holds its decision until the next one. A 40 fC pulse is flagged within 25 ns of its start at the worst clock phase. Reset the amplifier between events to clear its output.
+Once calibrated and released, the amplifier's output rises by about 2.5 mV for each fC drawn from the pad and stays there until you reset it. The DAC puts the threshold at thr_code steps of 1.25 mV above the reset level, which is 0.5 fC a code at the nominal gain. The latch compares the two through the follower pair at every rising clock edge, and hit holds its decision until the next one. A 40 fC pulse 10 ns long is flagged within 25 ns of its start at the worst clock phase. A longer pulse of the same charge crosses the threshold later and is flagged later, and a 30 ns pulse on a pixel whose trim bank is full was seen to miss 25 ns at the slow corner, 85 C. Reset the amplifier between events to clear its output.
 
 The threshold of each pixel is set by its DAC code, its gain and the residue that calibration leaves, which is less than one trim step. The s-curve below gives the hit efficiency of a pixel at code 4 against the pulse charge, from the model fitted at each corner, with the threshold that bisection found on the transistors marked (the whole channel, its latch extracted).
 
